@@ -1,0 +1,56 @@
+namespace eval centroid {
+    # one grid step of 5 nm in Magic's internal units
+    variable limit 1
+}
+
+# gate net, position and area of each device line of a Magic .ext file
+proc centroid::devices {text} {
+    set devices {}
+    foreach line [split $text \n] {
+        if {![string match "device *" $line]} {
+            continue
+        }
+        if {![regexp {^device\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+\s+(.*)$} $line -> x y rest]} {
+            error "centroid: unparsed device line: $line"
+        }
+        if {![regexp {\ml=(\d+)} $rest -> l] || ![regexp {\mw=(\d+)} $rest -> w]} {
+            error "centroid: device line without l and w: $line"
+        }
+        set nets [regexp -all -inline {"[^"]*"} $rest]
+        if {[llength $nets] < 4} {
+            error "centroid: device line without its terminals: $line"
+        }
+        lappend devices [list [string trim [lindex $nets 1] \"] $x $y [expr {$w * $l}]]
+    }
+    return $devices
+}
+
+# centroids of the devices on gate nets GA and GB, and whether they agree
+proc centroid::judge {devices} {
+    variable limit
+    foreach side {GA GB} {
+        set sum($side) 0.0
+        set sx($side) 0.0
+        set sy($side) 0.0
+        set count($side) 0
+    }
+    foreach device $devices {
+        lassign $device gate x y area
+        if {$gate ni {GA GB}} {
+            continue
+        }
+        set sum($gate) [expr {$sum($gate) + $area}]
+        set sx($gate) [expr {$sx($gate) + $area * $x}]
+        set sy($gate) [expr {$sy($gate) + $area * $y}]
+        incr count($gate)
+    }
+    foreach side {GA GB} {
+        if {$count($side) == 0} {
+            error "centroid: no device on gate $side"
+        }
+    }
+    set dx [expr {$sx(GA) / $sum(GA) - $sx(GB) / $sum(GB)}]
+    set dy [expr {$sy(GA) / $sum(GA) - $sy(GB) / $sum(GB)}]
+    set pass [expr {abs($dx) <= $limit && abs($dy) <= $limit}]
+    return [dict create dx $dx dy $dy count_a $count(GA) count_b $count(GB) pass $pass]
+}

@@ -1,0 +1,261 @@
+Design review
+=============
+
+This table lists the findings of the design reviews of the plan with the
+failing case, the fix that the plan now makes and the test, locked
+specification row or run that covers each. R1 to R13 are described in Design
+review of the plan, Findings, and S1 to S5 in Design review of the plan,
+Review of the revision. C1 to C3 are the three cases of the second review.
+
+The steps are those of the architecture, Order of work. The project is at
+step 1, so most of the covering tests are not built yet. A part that is not
+built yet stays on the pending list in ``signoff/pending`` under its locked
+row until the step that brings its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. OTA current budget
+     - The cross-mirror OTA would draw about 33 µA against the limit of the
+       iq row, because the budget left out the two transfer branches, IBIAS
+       and the bias.
+     - serious
+     - The architecture gives the budget of each candidate topology, and
+       ``sizing/size_ota.tcl`` must leave 10 % of the 30 µA.
+     - Not built yet. Step 3 brings the test of the sizing script against
+       the budget formula, and step 5 the iq row on the schematic. The
+       sizing stays in ``signoff/pending`` under ``sizing:ota:sizes`` and
+       the OTA under ``ota:*`` until then.
+   * - R2. GBW formula of the cross-mirror OTA
+     - The sizing would take GBW wrong by a factor of two and aim at about
+       165 µS where about 106 µS gives 6 MHz, which spends current that the
+       iq row does not allow.
+     - serious
+     - The architecture gives the GBW formula of each candidate topology.
+     - Not built yet. Step 4 brings the probe test on a known two-pole
+       model, the gbw row and the comparison of the predicted GBW with the
+       ac testbench on the schematic. The OTA stays in ``signoff/pending``
+       under ``ota:*`` until then.
+   * - R3. Noise estimate at the wrong current and temperature
+     - With the input devices at 2.6 µA the OTA would give about
+       44 nV/√Hz at 125 °C against the limit of the noise row.
+     - serious
+     - The sizing script sets the input pair current from the noise row at
+       125 °C before anything else.
+     - Not built yet. Step 3 brings the sizing script, and step 4 the noise
+       testbench at the hot corners and the noise formula check. The OTA
+       stays in ``signoff/pending`` under ``ota:*`` and the formula check
+       under ``checks:noise:formula`` until then.
+   * - R4. Phase margin where it binds
+     - At ff_cold with 1 pF the crossover rises to between about 18 MHz and
+       29 MHz while the mirror poles are not placed, so the pm row could
+       fail there.
+     - serious
+     - The sizing script checks phase margin at ff_cold with 1 pF, and the
+       pm_mc row is also held at 1 pF.
+     - Not built yet. Step 4 brings the pm row at 1 pF and 2 pF, and step 5
+       the pm_mc row over the mismatch samples. The OTA stays in
+       ``signoff/pending`` under ``ota:*`` until then.
+   * - R5. Headroom at ss_cold
+     - A PMOS input pair at 3.0 V and ss_cold with VCM above about 1.5 V
+       would push its tail out of saturation, so the rows at ss_cold would
+       fail.
+     - serious
+     - The sizing script checks headroom at ss_cold with 3.0 V, and the
+       sizing table records the range of VCM.
+     - Not built yet. Step 3 brings the range of VCM in the sizing table,
+       and step 5 every OTA row at ss_cold on the schematic. The OTA stays
+       in ``signoff/pending`` under ``ota:*`` until then.
+   * - R6. Noise guard
+     - The fully-on CMFB switches carry the negative thermal noise that the
+       PDK gives them, so a guard that discards any negative contribution
+       would void every noise run, and ngspice 45 rejects the planned
+       ``meas`` on a noise analysis.
+     - serious
+     - The noise testbench holds both clocks low, the signal path contains
+       no switch that is on, the guard fails a run only when the negative
+       contributions exceed 1 % of the noise power, and the values are read
+       with ``let`` and ``echo``.
+     - Not built yet. Step 4 brings the noise row and a planted on-switch
+       in the signal path that the guard must catch. The OTA stays in
+       ``signoff/pending`` under ``ota:*`` until then.
+   * - R7. CMFB charge at start-up and in power-down
+     - ``vctrl`` has no DC path at the start of a clocked transient and
+       floats in power-down, so every wake-up and every release of RESET
+       would start from an arbitrary state.
+     - serious
+     - In power-down ``vctrl`` is pulled to its rail and both plates of
+       every CMFB capacitor and the outputs are held at VCM, and every
+       clocked testbench starts with PD high for 2 µs.
+     - Not built yet. Step 5 brings the quiescent, pd and settle
+       testbenches and the wake row. The OTA stays in ``signoff/pending``
+       under ``ota:*`` until then.
+   * - R8. Magic gencell call
+     - ``magic::gencell`` prints the errors of ``NAME_check`` and draws
+       anyway with exit status 0, so a bad parameter would give a wrong
+       cell from a script that passes.
+     - serious
+     - Cells are placed with ``lathecells::make``, which runs the check
+       outside any ``catch``, names the cell, exits non-zero on a bad
+       parameter and writes no ``.mag``. ``NAME_convert`` and
+       ``NAME_dialog`` keep the parameter dialog working.
+     - The tcltest cases in ``tests/primitives.test`` that give guardring
+       and diffpair a bad parameter through ``lathecells::make`` and expect
+       a non-zero exit and no ``.mag``. The mirror, the MIM array and the
+       ladder are not built yet. Step 2 brings their cases, and they stay
+       in ``signoff/pending`` under ``primitives:*`` until then.
+   * - R9. Mirror with one output
+     - Two mirror instances that share an input would put two diodes in
+       parallel, which halves every output and fails LVS against a
+       one-diode schematic.
+     - serious
+     - The mirror takes a list of ratios and has the ports OUT1 to OUTn.
+     - Not built yet. Step 2 brings the two-output sweep cell in DRC and
+       LVS and the cm_ratio row. The mirror stays in ``signoff/pending``
+       under ``primitives:*`` until then.
+   * - R10. xschem netlist without a live top subcircuit
+     - ``xschem -n -s -q -x`` leaves ``top_is_subckt`` at 0 and writes the
+       top level as a comment, so LVS and every testbench would find no
+       ``ota_classab``.
+     - serious
+     - The command sets ``top_is_subckt 1`` and names the output.
+     - Not built yet. Step 4 brings the OTA schematic and the test that its
+       ``.subckt`` line exists and carries the port order of the symbol.
+       The OTA stays in ``signoff/pending`` under ``ota:*`` and its symbol
+       under ``views:ota:symbol`` until then.
+   * - R11. Negative POR times
+     - A fast circuit would print a negative release or detect time, which
+       signoff fails although the figure meets its only limit, and the
+       10 ms ramp, the returning dips and the reset pulse row were missing.
+     - serious
+     - Every time is measured from the start of the supply event, the ramps
+       run at 10 µs, 1 ms and 10 ms, and the dips to 2.2 V and 0.5 V return.
+     - Not built yet. Step 9 brings the ramp and brownout testbenches with
+       the release, detect, recover, dip_pulse, false_release_rise and
+       false_release_fall rows. The POR stays in ``signoff/pending`` under
+       ``por:*`` until then.
+   * - R12. CI budget
+     - About 170 clocked decks, the faults, DRC, LVS and extraction would
+       not end within the 60 minutes on two cores that the statement of
+       work allows.
+     - serious
+     - CI records the time of each testbench in ``runs/``, clocked
+       testbenches are bounded by a count of periods, ``.save`` holds only
+       the measured nets, and each fault uses the cheapest row that catches
+       it.
+     - The CI times recorded in ``runs/`` at every landing.
+   * - R13. OTA layout in one step
+     - Placement, rings, routing, a clean DRC, LVS, the closure of the
+       binding rows over corners and mismatch and the LEF would not fit one
+       issue of three hours with its flow runs.
+     - serious
+     - The order of work splits the OTA layout into placement and DRC,
+       routing and LVS, and closure with the LEF.
+     - Not built yet. Steps 6, 7 and 8 bring the OTA layout, and their
+       issue sizes cover it. The OTA stays in ``signoff/pending`` under
+       ``ota:*``, its ring check under ``checks:rings:ota`` and its LEF
+       under ``views:ota:lef`` until then.
+   * - S1. POR hysteresis and current as binding rows
+     - A POR that drew 4.3 µA at ff_hot would have blocked the release of
+       the block, although the statement of work makes the current and the
+       hysteresis stretch rows and neither is needed to catch a moved
+       divider tap.
+     - serious
+     - The hysteresis_window and iq_2ua rows are stretch rows only, and the
+       vrise and vfall windows stay binding.
+     - The locked POR limits, which mark hysteresis_window and iq_2ua as
+       stretch and hold vrise and vfall as binding. The POR testbenches are
+       not built yet. Step 9 brings the ramp and quiescent testbenches and
+       the divider-tap fault that the vrise row must catch. The POR stays in
+       ``signoff/pending`` under ``por:*`` and the fault under
+       ``faults:por:divider_tap`` until then.
+   * - S2. Wake figure
+     - Power-down held the outputs at VCM, so the old wake condition of an
+       output within 1 % of VCM was true at once and the wake figure read 0
+       at every corner.
+     - serious
+     - Wake-up runs until the supply current is within 10 % of its
+       quiescent value and the output common mode stays within 50 mV of
+       VCM. Power-down pulls ``vctrl`` to its rail and holds both plates of
+       every CMFB capacitor at VCM.
+     - Not built yet. Step 5 brings the pd testbench with the wake and
+       pd_leakage rows. The OTA stays in ``signoff/pending`` under
+       ``ota:*`` until then.
+   * - S3. Device gm in the noise testbench
+     - signoff renumbers the devices of an extracted netlist, so a deck that
+       reads ``@m…[gm]`` would void the sign-off run, and a formula from the
+       gm of the pair alone reads about 34 % low.
+     - serious
+     - The noise deck names no device, and the noise formula check is a
+       test of its own on the schematic netlist with the gm of every device
+       in the signal path.
+     - Not built yet. Step 4 brings the noise formula check on the
+       schematic netlist, and step 8 the noise row on the extracted
+       netlist. The check stays in ``signoff/pending`` under
+       ``checks:noise:formula`` and the OTA under ``ota:*`` until then.
+   * - S4. Two response times in the brown-out rows
+     - On the dip to 0.5 V the supply falls below the point where RESET can
+       be driven about 0.6 µs after it crosses the falling threshold, so a
+       circuit that met the 5 µs detect row could still leave that dip
+       undetected.
+     - serious
+     - The detect row applies to the dip to 2.2 V, the dip to 0.5 V is
+       judged by the RESET pulse after the supply returns, and the
+       false-release count on the fall uses the 1 ms and 10 ms ramps.
+     - The locked detect, dip_pulse and false_release_fall rows. The POR
+       testbenches are not built yet. Step 9 brings the brownout and ramp
+       testbenches, and the POR stays in ``signoff/pending`` under
+       ``por:*`` until then.
+   * - S5. Crossing misses that could not be listed
+     - The locked rows for the crossings had no wildcard to narrow, so a
+       miss at a crossing would either fail the lock check or stay
+       unlisted.
+     - serious
+     - The locked rows are ``crossings:ota:*`` and ``crossings:por:*``, and
+       each is narrowed to one row for each miss with the figure reached.
+     - The locked pending rows ``crossings:ota:*`` and ``crossings:por:*``.
+       The crossing runs are not built yet. Step 8 brings the run of the
+       OTA and step 10 that of the POR, and both rows stay in
+       ``signoff/pending`` until then.
+   * - C1. Saturated outputs in the common-mode row
+     - The quiescent testbench ties both inputs to VCM with no differential
+       feedback, so a few millivolts of offset drive the outputs to the
+       rails, where their average still sits near VCM and vocm_err_mv reads
+       near zero.
+     - serious
+     - The quiescent testbench adds a slow differential feedback that holds
+       OUTP equal to OUTN while the input common mode stays at VCM, and it
+       checks that the differential output is near zero before it prints
+       its figures.
+     - Not built yet. Step 5 brings the quiescent testbench with the vocm,
+       vocm_mc and iq rows. The OTA stays in ``signoff/pending`` under
+       ``ota:*`` until then.
+   * - C2. RESET released during a brown-out
+     - A reference that sags on the 1 µs edge could release RESET in the
+       middle of the 20 µs dip to 2.2 V and assert it again while tdet_us,
+       tpulse_us and trec_us all pass.
+     - serious
+     - The brownout testbench prints ``tpulse_us = 0``, which fails the
+       dip_pulse row, when RESET reads released between its first
+       assertion and the start of the supply's return while the supply is
+       above 1.0 V.
+     - Not built yet. Step 9 brings the brownout testbench with the
+       dip_pulse row. The POR stays in ``signoff/pending`` under ``por:*``
+       until then.
+   * - C3. BOOST left unset
+     - The quiescent, ac and noise testbenches do not set BOOST, so each row
+       could pass in whichever mode is easier although the OTA also runs in
+       the other mode.
+     - serious
+     - The quiescent, ac and noise testbenches run with BOOST high and with
+       BOOST low and print the worse value of each figure.
+     - Not built yet. Step 4 brings the ac and noise testbenches and step 5
+       the quiescent testbench, each with the rows of its figures and a test
+       of the choice of the worse value with unequal values in both orders.
+       The OTA stays in ``signoff/pending`` under ``ota:*`` until then.

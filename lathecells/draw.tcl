@@ -1,0 +1,150 @@
+namespace eval lathecells {
+    variable outdir build/mag
+    variable extent {}
+    namespace export make
+}
+
+proc lathecells::on_grid {value} {
+    set units [expr {double($value) * $rules::scale}]
+    expr {abs($units - round($units)) < 1e-6}
+}
+
+proc lathecells::internal {value} {
+    expr {int(round(double($value) * $rules::scale))}
+}
+
+proc lathecells::rect {layer x1 y1 x2 y2} {
+    set box [list [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+                  [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]]
+    box values {*}$box
+    paint $layer
+    bbox_add $x1 $y1 $x2 $y2
+}
+
+proc lathecells::port_label {name layer x1 y1 x2 y2} {
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+    label $name c $layer
+    port make
+}
+
+# extent of everything drawn since bbox_reset
+proc lathecells::bbox_reset {} {
+    variable extent {}
+}
+
+proc lathecells::bbox_add {x1 y1 x2 y2} {
+    variable extent
+    set xs [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]]
+    set ys [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+    if {$extent eq {}} {
+        set extent [list {*}[lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]]
+    } else {
+        lassign $extent a b c d
+        set extent [list [expr {min($a, [lindex $xs 0])}] [expr {min($b, [lindex $ys 0])}] \
+                         [expr {max($c, [lindex $xs 1])}] [expr {max($d, [lindex $ys 1])}]]
+    }
+}
+
+proc lathecells::bbox {} {
+    variable extent
+    return $extent
+}
+
+# contact and via stacks, centred on x y
+proc lathecells::mcon_at {x y} {
+    set half [expr {$rules::mcon_w / 2.0}]
+    rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc lathecells::square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# from the layer named by start up to metal3
+proc lathecells::stack_to_m3 {start x y} {
+    set pad $rules::pad_w
+    set levels {li m1 m2}
+    set first [lsearch $levels $start]
+    if {$first < 0} {
+        error "stack_to_m3: unknown start layer $start"
+    }
+    # pads first, since paint over a contact can take its cut away
+    if {$first <= 1} {
+        square metal1 $x $y $pad
+    }
+    square metal2 $x $y $pad
+    if {$first <= 0} {
+        mcon_at $x $y
+    }
+    if {$first <= 1} {
+        square via1 $x $y $rules::via1_w
+    }
+    square via2 $x $y $rules::via2_w
+}
+
+# tap strip with contacts, local interconnect and metal1 over its length
+proc lathecells::tap_strip {tap x1 y1 x2 y2 {inset {}}} {
+    if {$inset eq {}} {
+        set inset $rules::tapc_to_corner
+    }
+    set tapdiff [dict get {p mvpsubdiff n mvnsubdiff} $tap]
+    set tapc [dict get {p mvpsubdiffcont n mvnsubdiffcont} $tap]
+    rect $tapdiff $x1 $y1 $x2 $y2
+    set across [expr {($rules::tap_w_min - $rules::diffc_w) / 2.0}]
+    if {($x2 - $x1) >= ($y2 - $y1)} {
+        set cx1 [expr {$x1 + $inset}]
+        set cx2 [expr {$x2 - $inset}]
+        set cy1 [expr {$y1 + $across}]
+        set cy2 [expr {$y2 - $across}]
+        set lx1 [expr {$cx1 - $rules::li_over_contact_dir}]
+        set lx2 [expr {$cx2 + $rules::li_over_contact_dir}]
+        set ly1 $cy1
+        set ly2 $cy2
+    } else {
+        set cx1 [expr {$x1 + $across}]
+        set cx2 [expr {$x2 - $across}]
+        set cy1 [expr {$y1 + $inset}]
+        set cy2 [expr {$y2 - $inset}]
+        set lx1 $cx1
+        set lx2 $cx2
+        set ly1 [expr {$cy1 - $rules::li_over_contact_dir}]
+        set ly2 [expr {$cy2 + $rules::li_over_contact_dir}]
+    }
+    if {$cx2 - $cx1 >= $rules::diffc_w && $cy2 - $cy1 >= $rules::diffc_w} {
+        rect $tapc $cx1 $cy1 $cx2 $cy2
+        rect locali $lx1 $ly1 $lx2 $ly2
+        rect mcon $cx1 $cy1 $cx2 $cy2
+    }
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# place one primitive into a new cell and save it
+proc lathecells::make {name cell params} {
+    variable outdir
+    set known [${name}_defaults]
+    foreach key [dict keys $params] {
+        if {![dict exists $known $key]} {
+            error "$name: unknown parameter '$key'"
+        }
+    }
+    set params [${name}_check [dict merge $known $params]]
+
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+        error "$name: cell $cell exists already"
+    }
+    cellname create $cell
+    load $cell -silent
+    set savedunits [units]
+    units internal
+    bbox_reset
+    ${name}_draw $params
+    property library lathecells
+    property gencell $name
+    property parameters $params
+    units {*}$savedunits
+
+    file mkdir $outdir
+    save [file join $outdir $cell.mag]
+    return $cell
+}

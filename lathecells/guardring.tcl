@@ -1,0 +1,136 @@
+namespace eval lathecells {}
+
+proc lathecells::guardring_defaults {} {
+    return {kind ptap width 4 height 4 ring 0.29}
+}
+
+proc lathecells::guardring_convert {parameters} {
+    set result [dict create]
+    foreach key {kind width height ring} {
+        if {[dict exists $parameters $key]} {
+            dict set result $key [dict get $parameters $key]
+        }
+    }
+    return $result
+}
+
+proc lathecells::guardring_dialog {parameters} {
+    magic::add_selectlist kind "Ring kind" {ptap ntap dnw} $parameters
+    magic::add_entry width "Inner width (um)" $parameters
+    magic::add_entry height "Inner height (um)" $parameters
+    magic::add_entry ring "Ring width (um)" $parameters
+}
+
+proc lathecells::guardring_check {parameters} {
+    set kind [dict get $parameters kind]
+    if {$kind ni {ptap ntap dnw}} {
+        error "guardring: kind '$kind' is not one of ptap, ntap, dnw"
+    }
+    foreach key {width height ring} {
+        set value [dict get $parameters $key]
+        if {![string is double -strict $value]} {
+            error "guardring: $key '$value' is not a number"
+        }
+        if {![on_grid $value]} {
+            error "guardring: $key $value is off the $rules::grid um grid"
+        }
+    }
+    set ring [dict get $parameters ring]
+    if {$ring < $rules::tap_w_min || $ring > 5.0} {
+        error "guardring: ring $ring is outside $rules::tap_w_min to 5 um"
+    }
+    set inner_min [dict get {ptap 0.5 ntap 0.5 dnw 1.0} $kind]
+    foreach key {width height} {
+        set value [dict get $parameters $key]
+        if {$value < $inner_min || $value > 500.0} {
+            error "guardring: $key $value is outside $inner_min to 500 um for kind $kind"
+        }
+    }
+    return $parameters
+}
+
+# a closed tap ring outside the inner box; returns the outer box
+proc lathecells::ring_around {tap x1 y1 x2 y2 ring} {
+    set ox1 [expr {$x1 - $ring}]
+    set oy1 [expr {$y1 - $ring}]
+    set ox2 [expr {$x2 + $ring}]
+    set oy2 [expr {$y2 + $ring}]
+    set inset [expr {$ring + $rules::tapc_to_corner}]
+    tap_strip $tap $ox1 $oy1 $ox2 $y1 $inset
+    tap_strip $tap $ox1 $y2 $ox2 $oy2 $inset
+    tap_strip $tap $ox1 $y1 $x1 $y2 $rules::tapc_to_corner
+    tap_strip $tap $x2 $y1 $ox2 $y2 $rules::tapc_to_corner
+    return [list $ox1 $oy1 $ox2 $oy2]
+}
+
+# the ring of the kind, its wells and its labels around an inner box
+proc lathecells::guard_around {kind x1 y1 x2 y2 ring {names {}}} {
+    switch -- $kind {
+        ptap {
+            set outer [ring_around p $x1 $y1 $x2 $y2 $ring]
+            ring_label [lindex [concat $names R] 0] $outer $ring
+        }
+        ntap {
+            set outer [ring_around n $x1 $y1 $x2 $y2 $ring]
+            lassign $outer ox1 oy1 ox2 oy2
+            set e $rules::nwell_over_mv
+            rect nwell [expr {$ox1 - $e}] [expr {$oy1 - $e}] [expr {$ox2 + $e}] [expr {$oy2 + $e}]
+            ring_label [lindex [concat $names R] 0] $outer $ring
+        }
+        dnw {
+            # p-tap ring of the isolated p-well, then the n-well ring over the deep n-well edge
+            set pw [ring_around p $x1 $y1 $x2 $y2 $ring]
+            lassign $pw px1 py1 px2 py2
+            set hole [expr {$rules::ptap_to_nwell + 0.17}]
+            set hx1 [expr {$px1 - $hole}]
+            set hy1 [expr {$py1 - $hole}]
+            set hx2 [expr {$px2 + $hole}]
+            set hy2 [expr {$py2 + $hole}]
+            set inside $rules::nwell_over_dnwell_in
+            set outside $rules::nwell_over_dnwell_out
+            set dx1 [expr {$hx1 - $inside}]
+            set dy1 [expr {$hy1 - $inside}]
+            set dx2 [expr {$hx2 + $inside}]
+            set dy2 [expr {$hy2 + $inside}]
+            set nx1 [expr {$dx1 - $outside}]
+            set ny1 [expr {$dy1 - $outside}]
+            set nx2 [expr {$dx2 + $outside}]
+            set ny2 [expr {$dy2 + $outside}]
+            rect dnwell $dx1 $dy1 $dx2 $dy2
+            rect nwell $nx1 $ny1 $nx2 $hy1
+            rect nwell $nx1 $hy2 $nx2 $ny2
+            rect nwell $nx1 $hy1 $hx1 $hy2
+            rect nwell $hx2 $hy1 $nx2 $hy2
+            # n-tap ring centred in the n-well ring
+            set width [expr {$hx1 - $nx1}]
+            set gap [expr {($width - $ring) / 2.0}]
+            set nt [ring_around n [expr {$hx1 - $gap}] [expr {$hy1 - $gap}] \
+                        [expr {$hx2 + $gap}] [expr {$hy2 + $gap}] $ring]
+            ring_label [lindex [concat $names NW] 0] $nt $ring
+            ring_label [lindex [concat [lrange $names 1 end] PW] 0] $pw $ring
+            set outer [list $nx1 $ny1 $nx2 $ny2]
+        }
+    }
+    return $outer
+}
+
+proc lathecells::ring_label {name outer ring} {
+    lassign $outer ox1 oy1 ox2 oy2
+    set xm [expr {($ox1 + $ox2) / 2.0}]
+    port_label $name metal1 $xm [expr {$oy2 - $ring}] $xm $oy2
+}
+
+proc lathecells::guardring_draw {parameters} {
+    bbox_reset
+    dict with parameters {}
+    guard_around $kind 0 0 $width $height $ring
+}
+
+proc lathecells::guardring_netlist {parameters cell} {
+    if {[dict get $parameters kind] eq "dnw"} {
+        set ports {NW PW}
+    } else {
+        set ports {R}
+    }
+    return [subckt $cell $ports {}]
+}

@@ -1,0 +1,6 @@
+package ifneeded lathecells 0.1 [list apply {{dir} {
+    foreach file {rules.tcl draw.tcl netlist.tcl guardring.tcl diffpair.tcl} {
+        source [file join $dir $file]
+    }
+    package provide lathecells 0.1
+}} $dir]

@@ -1,0 +1,66 @@
+namespace eval lathecells::rules {
+    # grid and units, microns
+    variable grid 0.005
+    variable scale 200
+
+    # 5 V devices
+    variable device_model [dict create \
+        n sky130_fd_pr__nfet_g5v0d10v5 \
+        p sky130_fd_pr__pfet_g5v0d10v5]
+    variable gate_type [dict create n mvnmos p mvpmos]
+    variable diff_type [dict create n mvndiff p mvpdiff]
+    variable diffc_type [dict create n mvndiffc p mvpdiffc]
+    variable w_min 0.42
+    variable w_max 20.0
+    variable l_min 0.5
+    variable l_max 20.0
+
+    # diffusion, poly and local interconnect
+    variable diffc_w 0.17
+    variable diffc_to_gate 0.06
+    variable diff_over_diffc 0.06
+    variable poly_endcap 0.13
+    variable polyc_w 0.17
+    variable poly_over_polyc 0.05
+    variable poly_over_polyc_dir 0.08
+    variable polyc_to_diff [dict create n 0.19 p 0.235]
+    variable li_w 0.17
+    variable li_space 0.17
+    variable li_over_contact_dir 0.08
+
+    # metals and vias as Magic draws them
+    variable mcon_w 0.17
+    variable m1_w 0.14
+    variable m1_space 0.14
+    variable m1_over_mcon 0.03
+    variable m1_over_mcon_dir 0.06
+    variable via1_w 0.26
+    variable m_over_via1_dir 0.03
+    variable m2_w 0.14
+    variable m2_space 0.14
+    variable via2_w 0.28
+    variable m2_over_via2_dir 0.045
+    variable m3_over_via2 0.025
+    variable m3_w 0.30
+    variable m3_space 0.30
+
+    # taps and wells
+    variable tap_w_min 0.29
+    variable tap_over_tapc_dir 0.12
+    variable tapc_to_corner 0.2
+    variable mvdiff_to_tap 0.37
+    variable nwell_over_mv 0.33
+    variable ptap_to_nwell 0.13
+    variable ndiff_to_nwell 0.34
+    variable nwell_w_min 0.84
+    variable dnwell_w_min 3.0
+    variable nwell_over_dnwell_out 0.4
+    variable nwell_over_dnwell_in 1.03
+
+    # library choices, not kit rules
+    variable level_pitch 0.75
+    variable pad_w 0.40
+    variable column_w 0.40
+    variable column_pitch 1.0
+    variable ring_margin 0.50
+}

@@ -1,0 +1,45 @@
+# lathecells
+
+lathecells is a library of Magic Tcl procedures that draw analog layout primitives on the
+SKY130 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 and res_xhigh_po). Two blocks
+of a 3.3 V capacitive MEMS readout are built from it.
+
+| block | function |
+|---|---|
+| `ota_classab` | Fully differential tail-current-booster class-AB OTA with a boost mode, a static-tail mode, double-sampling CMFB and power-down |
+| `por_bor` | Power-on reset and brown-out monitor that holds the interface in power-down until the supply is good |
+
+The guard ring (`guardring`) and the common-centroid pair (`diffpair`) are drawn and signed
+off. The cascoded mirror, the MIM array, the ladder and both blocks are not built yet, and
+every part of the plan that is not built yet is listed in `signoff/pending`.
+
+## Tools
+
+| tool | version on this machine | use |
+|---|---|---|
+| Magic | 8.3.629 | layout from Tcl, extraction |
+| xschem | 3.4.7 | schematics and symbols |
+| ngspice | 45 | simulation with the PDK's `libs.tech/combined/sky130.lib.spice` |
+| netgen | 1.5.321 | LVS, run by `signoff` |
+| KLayout | 0.30.8 | the PDK's full DRC deck, run by `signoff` |
+| OpenVAF | OpenVAF-reloaded, which prints no version number | Verilog-A models for ngspice |
+| tclsh and tcllib | Tcl 8.6.16, tcltest 2.5.9, json 1.3.6, csv 0.10 | scripts and tests |
+| `signoff` | 1.6c | the project's sign-off |
+
+xschem 3.4.7, ngspice 45 and KLayout 0.30.8 are the series that the plan names. The PDK is
+sky130A under `PDK_ROOT` (`/opt/pdk` by default).
+
+`signoff` is the sign-off of this project. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
+
+## Set-up
+
+```
+make
+make test
+```
+
+`make` builds every layout into `build/mag/`, writes the netlists into `netlist/`, and runs
+`signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/por.toml`.
+`make test` runs the tcltest suites under `tests/` and ends with the line `N passed, N failed`.
