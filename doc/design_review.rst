@@ -9,8 +9,9 @@ Review of the revision. C1 to C3 are the three cases of the second review.
 
 The steps are those of the architecture, Order of work. The project is at
 step 1, so most of the covering tests are not built yet. A part that is not
-built yet stays on the pending list in ``signoff/pending`` under its locked
-row until the step that brings its test.
+built yet stays on the pending list in ``signoff/pending`` until the step
+that brings its test, in rows narrowed from its locked row (for example one
+``ota:spec`` row for each OTA row of the specification).
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,7 @@ row until the step that brings its test.
      - Not built yet. Step 3 brings the test of the sizing script against
        the budget formula, and step 5 the iq row on the schematic. The
        sizing stays in ``signoff/pending`` under ``sizing:ota:sizes`` and
-       the OTA under ``ota:*`` until then.
+       the OTA under its ``ota:spec`` rows until then.
    * - R2. GBW formula of the cross-mirror OTA
      - The sizing would take GBW wrong by a factor of two and aim at about
        165 µS where about 106 µS gives 6 MHz, which spends current that the
@@ -41,7 +42,7 @@ row until the step that brings its test.
      - Not built yet. Step 4 brings the probe test on a known two-pole
        model, the gbw row and the comparison of the predicted GBW with the
        ac testbench on the schematic. The OTA stays in ``signoff/pending``
-       under ``ota:*`` until then.
+       under its ``ota:spec`` rows until then.
    * - R3. Noise estimate at the wrong current and temperature
      - With the input devices at 2.6 µA the OTA would give about
        44 nV/√Hz at 125 °C against the limit of the noise row.
@@ -50,7 +51,7 @@ row until the step that brings its test.
        125 °C before anything else.
      - Not built yet. Step 3 brings the sizing script, and step 4 the noise
        testbench at the hot corners and the noise formula check. The OTA
-       stays in ``signoff/pending`` under ``ota:*`` and the formula check
+       stays in ``signoff/pending`` under its ``ota:spec`` rows and the formula check
        under ``checks:noise:formula`` until then.
    * - R4. Phase margin where it binds
      - At ff_cold with 1 pF the crossover rises to between about 18 MHz and
@@ -61,7 +62,7 @@ row until the step that brings its test.
        pm_mc row is also held at 1 pF.
      - Not built yet. Step 4 brings the pm row at 1 pF and 2 pF, and step 5
        the pm_mc row over the mismatch samples. The OTA stays in
-       ``signoff/pending`` under ``ota:*`` until then.
+       ``signoff/pending`` under its ``ota:spec`` rows until then.
    * - R5. Headroom at ss_cold
      - A PMOS input pair at 3.0 V and ss_cold with VCM above about 1.5 V
        would push its tail out of saturation, so the rows at ss_cold would
@@ -71,7 +72,7 @@ row until the step that brings its test.
        sizing table records the range of VCM.
      - Not built yet. Step 3 brings the range of VCM in the sizing table,
        and step 5 every OTA row at ss_cold on the schematic. The OTA stays
-       in ``signoff/pending`` under ``ota:*`` until then.
+       in ``signoff/pending`` under its ``ota:spec`` rows until then.
    * - R6. Noise guard
      - The fully-on CMFB switches carry the negative thermal noise that the
        PDK gives them, so a guard that discards any negative contribution
@@ -84,7 +85,7 @@ row until the step that brings its test.
        with ``let`` and ``echo``.
      - Not built yet. Step 4 brings the noise row and a planted on-switch
        in the signal path that the guard must catch. The OTA stays in
-       ``signoff/pending`` under ``ota:*`` until then.
+       ``signoff/pending`` under its ``ota:spec`` rows until then.
    * - R7. CMFB charge at start-up and in power-down
      - ``vctrl`` has no DC path at the start of a clocked transient and
        floats in power-down, so every wake-up and every release of RESET
@@ -95,7 +96,7 @@ row until the step that brings its test.
        clocked testbench starts with PD high for 2 µs.
      - Not built yet. Step 5 brings the quiescent, pd and settle
        testbenches and the wake row. The OTA stays in ``signoff/pending``
-       under ``ota:*`` until then.
+       under its ``ota:spec`` rows until then.
    * - R8. Magic gencell call
      - ``magic::gencell`` prints the errors of ``NAME_check`` and draws
        anyway with exit status 0, so a bad parameter would give a wrong
@@ -109,7 +110,7 @@ row until the step that brings its test.
        and diffpair a bad parameter through ``lathecells::make`` and expect
        a non-zero exit and no ``.mag``. The mirror, the MIM array and the
        ladder are not built yet. Step 2 brings their cases, and they stay
-       in ``signoff/pending`` under ``primitives:*`` until then.
+       in ``signoff/pending`` under its ``primitives:spec`` row until then.
    * - R9. Mirror with one output
      - Two mirror instances that share an input would put two diodes in
        parallel, which halves every output and fails LVS against a
@@ -118,7 +119,7 @@ row until the step that brings its test.
      - The mirror takes a list of ratios and has the ports OUT1 to OUTn.
      - Not built yet. Step 2 brings the two-output sweep cell in DRC and
        LVS and the cm_ratio row. The mirror stays in ``signoff/pending``
-       under ``primitives:*`` until then.
+       under its ``primitives:spec`` row until then.
    * - R10. xschem netlist without a live top subcircuit
      - ``xschem -n -s -q -x`` leaves ``top_is_subckt`` at 0 and writes the
        top level as a comment, so LVS and every testbench would find no
@@ -127,7 +128,7 @@ row until the step that brings its test.
      - The command sets ``top_is_subckt 1`` and names the output.
      - Not built yet. Step 4 brings the OTA schematic and the test that its
        ``.subckt`` line exists and carries the port order of the symbol.
-       The OTA stays in ``signoff/pending`` under ``ota:*`` and its symbol
+       The OTA stays in ``signoff/pending`` under its ``ota:spec`` rows and its symbol
        under ``views:ota:symbol`` until then.
    * - R11. Negative POR times
      - A fast circuit would print a negative release or detect time, which
@@ -139,7 +140,7 @@ row until the step that brings its test.
      - Not built yet. Step 9 brings the ramp and brownout testbenches with
        the release, detect, recover, dip_pulse, false_release_rise and
        false_release_fall rows. The POR stays in ``signoff/pending`` under
-       ``por:*`` until then.
+       its ``por:spec`` rows until then.
    * - R12. CI budget
      - About 170 clocked decks, the faults, DRC, LVS and extraction would
        not end within the 60 minutes on two cores that the statement of
@@ -159,7 +160,7 @@ row until the step that brings its test.
        routing and LVS, and closure with the LEF.
      - Not built yet. Steps 6, 7 and 8 bring the OTA layout, and their
        issue sizes cover it. The OTA stays in ``signoff/pending`` under
-       ``ota:*``, its ring check under ``checks:rings:ota`` and its LEF
+       its ``ota:spec`` rows, its ring check under ``checks:rings:ota`` and its LEF
        under ``views:ota:lef`` until then.
    * - S1. POR hysteresis and current as binding rows
      - A POR that drew 4.3 µA at ff_hot would have blocked the release of
@@ -173,7 +174,7 @@ row until the step that brings its test.
        stretch and hold vrise and vfall as binding. The POR testbenches are
        not built yet. Step 9 brings the ramp and quiescent testbenches and
        the divider-tap fault that the vrise row must catch. The POR stays in
-       ``signoff/pending`` under ``por:*`` and the fault under
+       ``signoff/pending`` under its ``por:spec`` rows and the fault under
        ``faults:por:divider_tap`` until then.
    * - S2. Wake figure
      - Power-down held the outputs at VCM, so the old wake condition of an
@@ -186,7 +187,7 @@ row until the step that brings its test.
        every CMFB capacitor at VCM.
      - Not built yet. Step 5 brings the pd testbench with the wake and
        pd_leakage rows. The OTA stays in ``signoff/pending`` under
-       ``ota:*`` until then.
+       its ``ota:spec`` rows until then.
    * - S3. Device gm in the noise testbench
      - signoff renumbers the devices of an extracted netlist, so a deck that
        reads ``@m…[gm]`` would void the sign-off run, and a formula from the
@@ -198,7 +199,7 @@ row until the step that brings its test.
      - Not built yet. Step 4 brings the noise formula check on the
        schematic netlist, and step 8 the noise row on the extracted
        netlist. The check stays in ``signoff/pending`` under
-       ``checks:noise:formula`` and the OTA under ``ota:*`` until then.
+       ``checks:noise:formula`` and the OTA under its ``ota:spec`` rows until then.
    * - S4. Two response times in the brown-out rows
      - On the dip to 0.5 V the supply falls below the point where RESET can
        be driven about 0.6 µs after it crosses the falling threshold, so a
@@ -211,7 +212,7 @@ row until the step that brings its test.
      - The locked detect, dip_pulse and false_release_fall rows. The POR
        testbenches are not built yet. Step 9 brings the brownout and ramp
        testbenches, and the POR stays in ``signoff/pending`` under
-       ``por:*`` until then.
+       its ``por:spec`` rows until then.
    * - S5. Crossing misses that could not be listed
      - The locked rows for the crossings had no wildcard to narrow, so a
        miss at a crossing would either fail the lock check or stay
@@ -235,7 +236,7 @@ row until the step that brings its test.
        its figures.
      - Not built yet. Step 5 brings the quiescent testbench with the vocm,
        vocm_mc and iq rows. The OTA stays in ``signoff/pending`` under
-       ``ota:*`` until then.
+       its ``ota:spec`` rows until then.
    * - C2. RESET released during a brown-out
      - A reference that sags on the 1 µs edge could release RESET in the
        middle of the 20 µs dip to 2.2 V and assert it again while tdet_us,
@@ -246,7 +247,7 @@ row until the step that brings its test.
        assertion and the start of the supply's return while the supply is
        above 1.0 V.
      - Not built yet. Step 9 brings the brownout testbench with the
-       dip_pulse row. The POR stays in ``signoff/pending`` under ``por:*``
+       dip_pulse row. The POR stays in ``signoff/pending`` under its ``por:spec`` rows
        until then.
    * - C3. BOOST left unset
      - The quiescent, ac and noise testbenches do not set BOOST, so each row
@@ -258,4 +259,4 @@ row until the step that brings its test.
      - Not built yet. Step 4 brings the ac and noise testbenches and step 5
        the quiescent testbench, each with the rows of its figures and a test
        of the choice of the worse value with unequal values in both orders.
-       The OTA stays in ``signoff/pending`` under ``ota:*`` until then.
+       The OTA stays in ``signoff/pending`` under its ``ota:spec`` rows until then.

@@ -285,12 +285,14 @@ proc lathecells::diffpair_netlist {parameters cell} {
             lappend lines [device_line X$side$i [list D$side G$side S B] $model [dict create w $w l $l]]
         }
     }
-    # dummies share the end drain of their row, with the gate on S
+    # dummies share the drain at their end of the row, with the gate on S
     set index 0
     foreach line [diffpair_pattern $parameters] {
-        set drain [lindex [diffpair_columns $line] 0]
-        for {set i 0} {$i < 2 * $dummies} {incr i} {
-            lappend lines [device_line XD[incr index] [list $drain S $drain B] $model [dict create w $w l $l]]
+        set columns [diffpair_columns $line]
+        foreach drain [list [lindex $columns 0] [lindex $columns end]] {
+            for {set i 0} {$i < $dummies} {incr i} {
+                lappend lines [device_line XD[incr index] [list $drain S $drain B] $model [dict create w $w l $l]]
+            }
         }
     }
     return [subckt $cell {DA DB GA GB S B} $lines]

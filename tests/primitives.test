@@ -92,4 +92,30 @@ tcltest::test make-error-names-parameter "a refused parameter is named on stderr
     regexp {diffpair: w 0.415 is outside} $text
 } -result 1
 
+# magic::gencell is the path of Magic's parameter dialog
+tcltest::test gencell-places "magic::gencell places each primitive with its parameters stored" -body {
+    set folder [file join $primitives_test::work gencell]
+    file delete -force $folder
+    file mkdir $folder
+    set script [file join $folder place.tcl]
+    set out [open $script w]
+    puts $out [list lappend auto_path $primitives_test::root]
+    puts $out "package require lathecells"
+    puts $out "load first -silent"
+    puts $out "box 0 0 0 0"
+    puts $out "magic::gencell lathecells::diffpair pair device p w 1 l 0.5 fingers 2 rows 2 dummies 1 ring 1"
+    puts $out "load second -silent"
+    puts $out "box 0 0 0 0"
+    puts $out "magic::gencell lathecells::guardring ring kind dnw width 2 height 2 ring 0.29"
+    puts $out "foreach child \[concat \[cellname list children first\] \[cellname list children second\]\] {"
+    puts $out "    set parameters \[cellname list property \$child parameters\]"
+    puts $out "    puts \"placed: \[cellname list property \$child gencell\] \[lindex \$parameters 1\]\""
+    puts $out "}"
+    puts $out "exit 0"
+    close $out
+    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set text [exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
+    lsort [regexp -all -inline -line {^placed: .*$} $text]
+} -result {{placed: diffpair p} {placed: guardring dnw}}
+
 tcltest::cleanupTests

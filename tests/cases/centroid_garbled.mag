@@ -1,0 +1,3 @@
+q8 lz0 |~~ 41 ffe0
+rect? 7 not a cell
+#%% 0x3f 0x00 0x91
