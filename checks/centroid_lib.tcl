@@ -3,7 +3,7 @@ namespace eval centroid {
     variable limit 1
 }
 
-# gate net, position and area of each device line of a Magic .ext file
+# gate net, centre and area of each device line of a Magic .ext file
 proc centroid::devices {text} {
     set devices {}
     foreach line [split $text \n] {
@@ -20,7 +20,9 @@ proc centroid::devices {text} {
         if {[llength $nets] < 4} {
             error "centroid: device line without its terminals: $line"
         }
-        lappend devices [list [string trim [lindex $nets 1] \"] $x $y [expr {$w * $l}]]
+        # Magic gives the lower-left corner of the gate, and lathecells draws gates upright
+        lappend devices [list [string trim [lindex $nets 1] \"] [expr {$x + $l / 2.0}] [expr {$y + $w / 2.0}] \
+                             [expr {$w * $l}]]
     }
     return $devices
 }

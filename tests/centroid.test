@@ -121,33 +121,39 @@ tcltest::test centroid-3.1 {dummies with gate S are ignored} -body {
 
 tcltest::test centroid-3.2 {a device of three times the width weighs three times} -body {
     set text [centroid_test::ext GA 8 0 GB 2 0]
-    append text [centroid_test::device GA 0 0 400 2400]\n
+    append text [centroid_test::device GA 0 -800 400 2400]\n
     centroid_test::verdict $text
 } -result {1 0.000 0.000}
 
 tcltest::test centroid-3.3 {a device of three times the length weighs three times} -body {
     set text [centroid_test::ext GA 0 8 GB 0 2]
-    append text [centroid_test::device GA 0 0 1200 800]\n
+    append text [centroid_test::device GA -400 0 1200 800]\n
     centroid_test::verdict $text
 } -result {1 0.000 0.000}
 
 tcltest::test centroid-3.4 {unequal areas move the centroid away from the mean position} -body {
     set text [centroid_test::ext GA 8 0 GB 4 0]
-    append text [centroid_test::device GA 0 0 400 2400]\n
+    append text [centroid_test::device GA 0 -800 400 2400]\n
     centroid_test::verdict $text
 } -result {0 -2.000 0.000}
 
 tcltest::test centroid-4.1 {a device line of the extraction is read} -body {
     centroid::devices {device msubckt sky130_fd_pr__pfet_g5v0d10v5 1890 0 1891 1 l=400 w=800 "B" "GA" 800 0 "S" 800 23200,858 "DA" 800 23200,858}
-} -result {{GA 1890 0 320000}}
+} -result {{GA 2090.0 400.0 320000}}
 
 tcltest::test centroid-4.2 {negative coordinates are read} -body {
     centroid::devices [centroid_test::device GB -458 -1528]
-} -result {{GB -458 -1528 320000}}
+} -result {{GB -258.0 -1128.0 320000}}
 
 tcltest::test centroid-4.3 {lines other than device lines are passed over} -body {
     centroid::devices "node \"GA\" 2812 317.391 3346 794 m3 0 0\ncap \"GA\" \"DB\" 1241.08\n[centroid_test::device GA 1 2]\n"
-} -result {{GA 1 2 320000}}
+} -result {{GA 201.0 402.0 320000}}
+
+tcltest::test centroid-3.5 {devices of unequal width centred alike have one centroid} -body {
+    set text [centroid_test::ext GA 0 0]
+    append text [centroid_test::device GB 0 200 400 400]\n
+    centroid_test::verdict $text
+} -result {1 0.000 0.000}
 
 tcltest::test centroid-5.1 {no device on gate GB is an error} -body {
     centroid::judge [centroid::devices [centroid_test::ext GA 0 0 GA 1 0 S 2 0]]
