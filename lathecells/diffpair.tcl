@@ -236,16 +236,22 @@ proc lathecells::diffpair_draw {parameters} {
         set x [expr {$x + $rules::column_pitch}]
     }
 
+    # rows with a tap strip between them, so that no diffusion is far from a tap
     set base 0.0
     set spans [dict create]
+    set strips {}
+    set clear [expr {$rules::tap_row_clear + 0.15}]
     foreach line $pattern {
         set levels [diffpair_row $parameters $line $base $columns]
         dict for {net y} $levels {
             dict lappend spans $net $y
         }
+        set strip [expr {[dict get $levels DA] + $clear}]
+        lappend strips $strip
         set next [diffpair_levels $parameters 0.0]
-        set base [expr {[dict get $levels DA] + $rules::level_pitch - [dict get $next S]}]
+        set base [expr {$strip + $rules::tap_w_min + $clear - [dict get $next S]}]
     }
+    set strips [lrange $strips 0 end-1]
 
     set half [expr {$rules::column_w / 2.0}]
     foreach net {DA DB GA GB S} {
@@ -261,6 +267,10 @@ proc lathecells::diffpair_draw {parameters} {
     lassign [bbox] x1 y1 x2 y2
     set margin $rules::ring_margin
     set tap [dict get {n p p n} $device]
+    foreach strip $strips {
+        tap_strip $tap [expr {$x1 - $ring * $margin}] $strip [expr {$x2 + $ring * $margin}] \
+            [expr {$strip + $rules::tap_w_min}]
+    }
     if {$ring} {
         guard_around [dict get {n ptap p ntap} $device] [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
             [expr {$x2 + $margin}] [expr {$y2 + $margin}] $rules::tap_w_min B

@@ -111,7 +111,8 @@ proc lathecells::tap_strip {tap x1 y1 x2 y2 {inset {}}} {
         set ly1 [expr {$cy1 - $rules::li_over_contact_dir}]
         set ly2 [expr {$cy2 + $rules::li_over_contact_dir}]
     }
-    if {$cx2 - $cx1 >= $rules::diffc_w && $cy2 - $cy1 >= $rules::diffc_w} {
+    set least [internal $rules::diffc_w]
+    if {[internal [expr {$cx2 - $cx1}]] >= $least && [internal [expr {$cy2 - $cy1}]] >= $least} {
         rect $tapc $cx1 $cy1 $cx2 $cy2
         rect locali $lx1 $ly1 $lx2 $ly2
         rect mcon $cx1 $cy1 $cx2 $cy2

@@ -39,11 +39,10 @@ proc lathecells::guardring_check {parameters} {
     if {$ring < $rules::tap_w_min || $ring > 5.0} {
         error "guardring: ring $ring is outside $rules::tap_w_min to 5 um"
     }
-    set inner_min [dict get {ptap 0.5 ntap 0.5 dnw 1.0} $kind]
     foreach key {width height} {
         set value [dict get $parameters $key]
-        if {$value < $inner_min || $value > 500.0} {
-            error "guardring: $key $value is outside $inner_min to 500 um for kind $kind"
+        if {$value < $rules::ring_inner_min || $value > 500.0} {
+            error "guardring: $key $value is outside $rules::ring_inner_min to 500 um"
         }
     }
     return $parameters
@@ -78,34 +77,29 @@ proc lathecells::guard_around {kind x1 y1 x2 y2 ring {names {}}} {
             ring_label [lindex [concat $names R] 0] $outer $ring
         }
         dnw {
-            # p-tap ring of the isolated p-well, then the n-well ring over the deep n-well edge
+            # p-tap ring of the isolated p-well, then the n-tap ring in an n-well ring over the deep n-well edge
             set pw [ring_around p $x1 $y1 $x2 $y2 $ring]
             lassign $pw px1 py1 px2 py2
             set hole [expr {$rules::ptap_to_nwell + 0.17}]
+            set ntap [expr {$rules::ntap_to_ptap + 0.1}]
+            set edge [expr {max($ntap + $ring + $rules::nwell_over_mv - $rules::nwell_over_dnwell_out, \
+                                $hole + $rules::nwell_over_dnwell_in)}]
+            set well [expr {$edge + $rules::nwell_over_dnwell_out}]
+            rect dnwell [expr {$px1 - $edge}] [expr {$py1 - $edge}] [expr {$px2 + $edge}] [expr {$py2 + $edge}]
+            set nx1 [expr {$px1 - $well}]
+            set ny1 [expr {$py1 - $well}]
+            set nx2 [expr {$px2 + $well}]
+            set ny2 [expr {$py2 + $well}]
             set hx1 [expr {$px1 - $hole}]
             set hy1 [expr {$py1 - $hole}]
             set hx2 [expr {$px2 + $hole}]
             set hy2 [expr {$py2 + $hole}]
-            set inside $rules::nwell_over_dnwell_in
-            set outside $rules::nwell_over_dnwell_out
-            set dx1 [expr {$hx1 - $inside}]
-            set dy1 [expr {$hy1 - $inside}]
-            set dx2 [expr {$hx2 + $inside}]
-            set dy2 [expr {$hy2 + $inside}]
-            set nx1 [expr {$dx1 - $outside}]
-            set ny1 [expr {$dy1 - $outside}]
-            set nx2 [expr {$dx2 + $outside}]
-            set ny2 [expr {$dy2 + $outside}]
-            rect dnwell $dx1 $dy1 $dx2 $dy2
             rect nwell $nx1 $ny1 $nx2 $hy1
             rect nwell $nx1 $hy2 $nx2 $ny2
             rect nwell $nx1 $hy1 $hx1 $hy2
             rect nwell $hx2 $hy1 $nx2 $hy2
-            # n-tap ring centred in the n-well ring
-            set width [expr {$hx1 - $nx1}]
-            set gap [expr {($width - $ring) / 2.0}]
-            set nt [ring_around n [expr {$hx1 - $gap}] [expr {$hy1 - $gap}] \
-                        [expr {$hx2 + $gap}] [expr {$hy2 + $gap}] $ring]
+            set nt [ring_around n [expr {$px1 - $ntap}] [expr {$py1 - $ntap}] \
+                        [expr {$px2 + $ntap}] [expr {$py2 + $ntap}] $ring]
             ring_label [lindex [concat $names NW] 0] $nt $ring
             ring_label [lindex [concat [lrange $names 1 end] PW] 0] $pw $ring
             set outer [list $nx1 $ny1 $nx2 $ny2]

@@ -51,6 +51,7 @@ namespace eval lathecells::rules {
     variable mvdiff_to_tap 0.37
     variable nwell_over_mv 0.33
     variable ptap_to_nwell 0.13
+    variable ntap_to_ptap 0.76
     variable ndiff_to_nwell 0.34
     variable nwell_w_min 0.84
     variable dnwell_w_min 3.0
@@ -63,4 +64,6 @@ namespace eval lathecells::rules {
     variable column_w 0.40
     variable column_pitch 1.0
     variable ring_margin 0.50
+    variable ring_inner_min 1.0
+    variable tap_row_clear 0.30
 }

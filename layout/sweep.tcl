@@ -4,23 +4,28 @@ proc sweep_name {prefix parameters keys} {
     foreach {key letter} $keys {
         append name _$letter[string map {. p} [dict get $parameters $key]]
     }
+    if {[dict exists $parameters dummies] && [dict get $parameters dummies] ne "1"} {
+        append name _d[dict get $parameters dummies]
+    }
+    if {[dict exists $parameters ring] && [dict get $parameters ring] eq "0"} {
+        append name _open
+    }
     return $name
 }
 
 set sweep {}
 foreach parameters {
-    {kind ptap width 4 height 4}
-    {kind ntap width 4 height 4}
-    {kind dnw width 4 height 4}
+    {kind ptap width 1 height 1 ring 0.29}
+    {kind ntap width 20 height 8 ring 1}
+    {kind dnw width 4 height 4 ring 0.29}
 } {
-    lappend sweep guardring [sweep_name gr $parameters {kind {} width w height h}] $parameters
+    lappend sweep guardring [sweep_name gr $parameters {kind {} width w height h ring r}] $parameters
 }
 foreach parameters {
     {device n w 0.42 l 0.5 fingers 2 rows 1}
-    {device p w 0.42 l 0.5 fingers 2 rows 2}
-    {device p w 2 l 1 fingers 4 rows 1}
+    {device p w 0.42 l 0.5 fingers 2 rows 2 ring 0}
     {device p w 4 l 2 fingers 4 rows 2}
-    {device n w 4 l 2 fingers 8 rows 2}
+    {device n w 10 l 4 fingers 8 rows 2 dummies 2}
 } {
     lappend sweep diffpair [sweep_name dp $parameters {device {} w w l l fingers f rows r}] $parameters
 }

@@ -41,15 +41,16 @@ proc faults_test::centroid {copy cell} {
 
 # The finger pitch is L + 0.29 um, 158 steps of 5 nm at L = 0.5 um, and AABB puts the
 # centroid of A two pitches left of that of B. Two rows of AA over BB sit one row pitch
-# apart, w + 2 x 0.235 + 3.17 = 4.06 um or 812 steps for the pfet at w = 0.42 um.
+# apart with a tap strip between them, w + 2 x 0.235 + 3.61 = 4.5 um or 900 steps for the
+# pfet at w = 0.42 um.
 tcltest::test aabb-hand "the AABB fault moves the centroids by the distances that the pitches give" -body {
     set copy [faults_test::patched_copy tests/faults/centroid_aabb.patch]
-    list [faults_test::centroid $copy dp_n_w0p42_l0p5_f2_r1] [faults_test::centroid $copy dp_p_w0p42_l0p5_f2_r2]
-} -result {{-316 0} {0 -812}}
+    list [faults_test::centroid $copy dp_n_w0p42_l0p5_f2_r1] [faults_test::centroid $copy dp_p_w0p42_l0p5_f2_r2_open]
+} -result {{-316 0} {0 -900}}
 
 tcltest::test aabb-unpatched "the pairs as built have equal centroids" -body {
     list [faults_test::centroid $faults_test::root dp_n_w0p42_l0p5_f2_r1] \
-        [faults_test::centroid $faults_test::root dp_p_w0p42_l0p5_f2_r2]
+        [faults_test::centroid $faults_test::root dp_p_w0p42_l0p5_f2_r2_open]
 } -result {{0 0} {0 0}}
 
 tcltest::cleanupTests

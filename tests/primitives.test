@@ -71,13 +71,13 @@ namespace eval primitives_test {
 
     cases guardring {kind ptap width 4 height 4 ring 0.29} {
         {kind ptap} {kind ntap} {kind dnw}
-        {width 0.5} {width 500} {height 0.5} {height 500}
-        {kind dnw width 1 height 1}
+        {width 1} {width 500} {height 1} {height 500}
+        {kind dnw width 1 height 1} {kind ntap width 1 height 1}
         {ring 0.29} {ring 5}
     } {
         {kind pwell} {kind nokit}
-        {width 0.495} {width 500.005} {height 0.495} {height 500.005}
-        {kind dnw width 0.995} {kind dnw height 0.995}
+        {width 0.995} {width 500.005} {height 0.995} {height 500.005}
+        {kind dnw width 0.995} {kind ntap height 0.995}
         {ring 0.285} {ring 5.005} {ring 0.2925}
         {width four}
         {rows 1}

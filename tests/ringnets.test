@@ -150,18 +150,18 @@ tcltest::test ringnets-3.3 {an unparsed substrate line is an error} -body {
 
 tcltest::test ringnets-4.1 {the built ring cells pass with exit status 0} -body {
     ringnets_test::check {*}[lsort [glob [file join $ringnets_test::root build mag gr_*.mag]]]
-} -result {0 {ringnets gr_dnw_w4_h4 PASS: nets NW PW
-ringnets gr_ntap_w4_h4 PASS: nets R
-ringnets gr_ptap_w4_h4 PASS: nets R}}
+} -result {0 {ringnets gr_dnw_w4_h4_r0p29 PASS: nets NW PW
+ringnets gr_ntap_w20_h8_r1 PASS: nets R
+ringnets gr_ptap_w1_h1_r0p29 PASS: nets R}}
 
 tcltest::test ringnets-4.2 {a missing layout fails with exit status 1} -body {
     ringnets_test::check [file join $ringnets_test::scratch gr_ptap_nothere.mag]
 } -match glob -result {1 {ringnets gr_ptap_nothere FAIL: no layout *gr_ptap_nothere.mag}}
 
 tcltest::test ringnets-4.3 {a good ring then a missing one exits 1} -body {
-    ringnets_test::check [file join $ringnets_test::root build mag gr_ptap_w4_h4.mag] \
+    ringnets_test::check [file join $ringnets_test::root build mag gr_ptap_w1_h1_r0p29.mag] \
         [file join $ringnets_test::scratch gr_ptap_nothere.mag]
-} -match glob -result {1 {ringnets gr_ptap_w4_h4 PASS: nets R
+} -match glob -result {1 {ringnets gr_ptap_w1_h1_r0p29 PASS: nets R
 ringnets gr_ptap_nothere FAIL: *}}
 
 tcltest::test ringnets-4.4 {an n-tap ring cut in two fails with exit status 1} -body {

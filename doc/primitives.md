@@ -19,7 +19,7 @@ metal1 is continuous around the ring.
 | parameter | values | meaning |
 |---|---|---|
 | `kind` | `ptap`, `ntap`, `dnw` | p-tap ring, n-tap ring in an n-well that covers the inner box, or deep n-well ring |
-| `width`, `height` | 0.5 um to 500 um (1 um for `dnw`) | inner box |
+| `width`, `height` | 1 um to 500 um | inner box |
 | `ring` | 0.29 um to 5 um | width of the tap ring |
 
 | port | kind | net |
@@ -28,8 +28,9 @@ metal1 is continuous around the ring.
 | `NW` | `dnw` | the n-tap ring in the n-well that overlaps the deep n-well edge |
 | `PW` | `dnw` | the p-tap ring of the isolated p-well |
 
-The `dnw` ring places the n-well ring 0.4 um outside and 1.03 um inside the deep n-well
-edge, with the n-tap ring in its middle, and keeps the p-tap ring 0.3 um from the n-well.
+The `dnw` ring keeps the n-well 0.3 um from the p-tap ring and the n-tap ring 0.86 um from
+it. The n-well ring reaches 0.4 um outside the deep n-well edge and at least 1.03 um inside
+it, and encloses the n-tap ring by at least 0.33 um.
 
 ## Common-centroid pair
 
@@ -60,8 +61,10 @@ writes.
 `DA`, `DB`, `GA`, `GB` and `S` are labelled on metal3 columns to the right of the rows, and
 `B` on the metal1 of the ring. Inside the pair the gates of A run on local interconnect
 above each row and those of B below it, S and DA run on metal1 bars and DB on a metal2 bar.
-A pair with `ring 0` has its n-well, where it needs one, and a tap strip, and is meant to be
-placed inside the guard ring of a block.
+Two rows have a tap strip between them, which joins the ring, so that no diffusion of a
+wide pair lies more than 15 um from a tap. A pair with `ring 0` has its n-well, where it
+needs one, and a tap strip under the rows, and is meant to be placed inside the guard ring
+of a block.
 
 ## Sweep cells
 
@@ -72,16 +75,15 @@ pair passes LVS with device sizes. The ring cells hold no device, which the LVS 
 does not accept, so `checks/ringnets.tcl` holds each ring to one net for each of its ports
 and the row stays in `signoff/pending`.
 
-| cell | area (um2) |
-|---|---|
-| `gr_ptap_w4_h4` | 25.9 |
-| `gr_ntap_w4_h4` | 27.5 |
-| `gr_dnw_w4_h4` | 64.6 |
-| `dp_n_w0p42_l0p5_f2_r1` | 72.1 |
-| `dp_p_w0p42_l0p5_f2_r2` | 109.5 |
-| `dp_p_w2_l1_f4_r1` | 159.4 |
-| `dp_p_w4_l2_f4_r2` | 370.4 |
-| `dp_n_w4_l2_f8_r2` | 517.0 |
+| cell | point | area (um2) |
+|---|---|---|
+| `gr_ptap_w1_h1_r0p29` | smallest p-tap ring | 3.8 |
+| `gr_ntap_w20_h8_r1` | n-tap ring 1 um wide | 241.6 |
+| `gr_dnw_w4_h4_r0p29` | deep n-well ring | 64.6 |
+| `dp_n_w0p42_l0p5_f2_r1` | smallest nfet pair, one row | 72.1 |
+| `dp_p_w0p42_l0p5_f2_r2_open` | smallest pfet pair, two rows, no ring | 90.0 |
+| `dp_p_w4_l2_f4_r2` | pfet pair of the offset testbench | 379.7 |
+| `dp_n_w10_l4_f8_r2_d2` | large nfet pair, two dummies at each end | 1737.2 |
 
 ## Systematic offset of the pair
 

@@ -5,7 +5,7 @@ clone of commit 094e624 with a copy of the shared folder beside it, with CI=true
 
 | run | cores | HOME | make test | make signoff | whole run |
 |---|---|---|---|---|---|
-| 1 | 8 | an empty folder | 39 s, 166 passed, 0 failed | 10 s | 56 s |
+| 1 | 8 | an empty folder | 45 s, 166 passed, 0 failed | 10 s | 56 s |
 | 2 | 2 (taskset) | unset | 38 s, 166 passed, 0 failed | 14 s | 53 s |
 
 ## Verdicts
