@@ -1,12 +1,12 @@
 # Sign-off runs, 21 December 2026
 
 These runs closed the first step of the order of work. Each was `bash .ci/run` in a fresh
-clone of commit 094e624 with a copy of the shared folder beside it, with CI=true.
+clone of commit f65b077 with a copy of the shared folder beside it, with CI=true.
 
 | run | cores | HOME | make test | make signoff | whole run |
 |---|---|---|---|---|---|
-| 1 | 8 | an empty folder | 45 s, 166 passed, 0 failed | 10 s | 56 s |
-| 2 | 2 (taskset) | unset | 38 s, 166 passed, 0 failed | 14 s | 53 s |
+| 1 | 8 | an empty folder | 40 s, 168 passed, 0 failed | 11 s | 52 s |
+| 2 | 2 (taskset) | unset | 39 s, 168 passed, 0 failed | 15 s | 55 s |
 
 ## Verdicts
 
@@ -18,17 +18,29 @@ Both runs gave the same verdict lines.
 | ota | SIGNOFF OPEN | the twelve binding rows, which have no testbench yet |
 | por | SIGNOFF OPEN | the ten binding rows, which have no testbench yet |
 
-In the primitives run drc, pex and lock passed for all eight sweep cells, lvs passed for
-the five pairs, and both faults were caught. The ring-spacing fault failed drc of
-`gr_dnw_w4_h4` on diff/tap.20, and the AABB fault made the centroid check fail
+In the primitives run drc, pex and lock passed for all seven sweep cells, lvs passed for
+the four pairs, and both faults were caught. The ring-spacing fault failed drc of
+`gr_dnw_w4_h4_r0p29`, and the AABB fault made the centroid check fail
 `dp_n_w0p42_l0p5_f2_r1`.
 
 ## Testbench times
 
-| testbench | corners | time in run 2 |
-|---|---|---|
-| `dp` (`benches/prim_dp.spice`) | 7 | 4.7 s in all, 0.2 s to 1.4 s a corner |
+| testbench | corners | time in run 1 | time in run 2 |
+|---|---|---|---|
+| `dp` (`benches/prim_dp.spice`) | 7 | 1.6 s in all | 4.5 s in all, 0.2 s to 1.2 s a corner |
 
 | corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | `dp.vos_sys_uv` (uV) | 0.041 | 0.039 | 0.044 | 0.089 | 0.100 | 0.040 | 0.046 |
+
+## Cells at the parameter limits
+
+Fourteen cells outside the sweep were placed once, outside CI, with parameters at or near
+the limits of both primitives. They were pairs with W = 20 um, L = 20 um, 16 fingers a side
+in one and two rows, four dummies, and no ring, and rings of 1 um and 500 um inner sides,
+5 um ring width and a 100 um deep n-well ring. `signoff run --only drc,lvs` on a temporary
+configuration passed drc for all fourteen and lvs for the eight pairs. That probe found
+three faults that are now mended. Tap strips of 0.29 um drew no contacts where the strip
+height came out a rounding error under the contact width. The deep n-well ring put wide n-tap
+rings outside their n-well. Two rows of wide fingers left diffusion more than 15 um from a
+tap (LU.3), which the tap strip between the rows now prevents.
