@@ -38,9 +38,15 @@ the four pairs, and both faults were caught. The ring-spacing fault failed drc o
 Fourteen cells outside the sweep were placed once, outside CI, with parameters at or near
 the limits of both primitives. They were pairs with W = 20 um, L = 20 um, 16 fingers a side
 in one and two rows, four dummies, and no ring, and rings of 1 um and 500 um inner sides,
-5 um ring width and a 100 um deep n-well ring. `signoff run --only drc,lvs` on a temporary
-configuration passed drc for all fourteen and lvs for the eight pairs. That probe found
-three faults that are now mended. Tap strips of 0.29 um drew no contacts where the strip
-height came out a rounding error under the contact width. The deep n-well ring put wide n-tap
-rings outside their n-well. Two rows of wide fingers left diffusion more than 15 um from a
-tap (LU.3), which the tap strip between the rows now prevents.
+5 um ring width and a 100 um deep n-well ring. Magic's full rules on the first placement
+found four faults, which are now mended.
+
+- Tap strips of 0.29 um drew no contacts where the strip height came out a rounding error
+  under the contact width.
+- Rings with an inner side of 0.5 um drew no contacts, so the inner side now starts at 1 um.
+- The deep n-well ring put n-tap rings wider than 0.29 um outside their n-well.
+- Two rows of wide fingers left diffusion more than 15 um from a tap (LU.3), which a tap
+  strip between the rows now prevents.
+
+After the mending, `signoff run --only drc,lvs` on a temporary configuration of the same
+fourteen cells passed drc for all of them and lvs for the eight pairs.
