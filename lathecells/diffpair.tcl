@@ -68,11 +68,11 @@ proc lathecells::diffpair_pattern {parameters} {
     for {set row 0} {$row < $rows} {incr row} {
         set line [lrepeat $dummies D]
         for {set i 0} {$i < $count} {incr i} {
-            set first [expr {(($i + 1) / 2) % 2 == 0}]
+            set side_a [expr {(($i + 1) / 2) % 2 == 0}]
             if {$row % 2} {
-                set first [expr {!$first}]
+                set side_a [expr {!$side_a}]
             }
-            lappend line [expr {$first ? "A" : "B"}]
+            lappend line [expr {$side_a ? "A" : "B"}]
         }
         lappend line {*}[lrepeat $dummies D]
         lappend pattern $line
@@ -83,8 +83,9 @@ proc lathecells::diffpair_pattern {parameters} {
 # net of each diffusion column of a row
 proc lathecells::diffpair_columns {line} {
     set count [llength $line]
-    set first [lsearch -not -exact $line D]
-    set last [expr {[lsearch -not -all -exact $line D] eq {} ? -1 : [lindex [lsearch -not -all -exact $line D] end]}]
+    set real [lsearch -all -not -exact $line D]
+    set first [lindex $real 0]
+    set last [lindex $real end]
     set nets {}
     for {set k 0} {$k <= $count} {incr k} {
         set j [expr {min(max($k, $first), $last + 1) - $first}]
@@ -123,6 +124,7 @@ proc lathecells::diffpair_row {parameters line base columns} {
     set diffc [dict get $rules::diffc_type $device]
     set levels [diffpair_levels $parameters $base]
     set half [expr {$rules::polyc_w / 2.0}]
+    set bar [expr {$rules::bar_w / 2.0}]
     set space [expr {2 * $rules::diffc_to_gate + $rules::diffc_w}]
     set pitch [expr {$l + $space}]
     set count [llength $line]
@@ -194,10 +196,10 @@ proc lathecells::diffpair_row {parameters line base columns} {
         set mx2 [expr {$xm + $strip}]
         switch -- [lindex $nets $k] {
             S {
-                rect metal1 $mx1 [expr {[dict get $levels S] - 0.15}] $mx2 $top
+                rect metal1 $mx1 [expr {[dict get $levels S] - $bar}] $mx2 $top
             }
             DA {
-                rect metal1 $mx1 $base $mx2 [expr {[dict get $levels DA] + 0.15}]
+                rect metal1 $mx1 $base $mx2 [expr {[dict get $levels DA] + $bar}]
             }
             DB {
                 set y [dict get $levels DB]
@@ -209,10 +211,10 @@ proc lathecells::diffpair_row {parameters line base columns} {
 
     # bars to the port columns
     set y [dict get $levels S]
-    rect metal1 0 [expr {$y - 0.15}] [dict get $columns S] [expr {$y + 0.15}]
+    rect metal1 0 [expr {$y - $bar}] [dict get $columns S] [expr {$y + $bar}]
     stack_to_m3 m1 [dict get $columns S] $y
     set y [dict get $levels DA]
-    rect metal1 0 [expr {$y - 0.15}] [dict get $columns DA] [expr {$y + 0.15}]
+    rect metal1 0 [expr {$y - $bar}] [dict get $columns DA] [expr {$y + $bar}]
     stack_to_m3 m1 [dict get $columns DA] $y
     set y [dict get $levels DB]
     rect metal2 [expr {-$rules::m_over_via1_dir}] [expr {$y - $strip}] [dict get $columns DB] [expr {$y + $strip}]
@@ -240,7 +242,7 @@ proc lathecells::diffpair_draw {parameters} {
     set base 0.0
     set spans [dict create]
     set strips {}
-    set clear [expr {$rules::tap_row_clear + 0.15}]
+    set clear [expr {$rules::tap_row_clear + $rules::bar_w / 2.0}]
     foreach line $pattern {
         set levels [diffpair_row $parameters $line $base $columns]
         dict for {net y} $levels {
@@ -257,8 +259,8 @@ proc lathecells::diffpair_draw {parameters} {
     foreach net {DA DB GA GB S} {
         set ys [dict get $spans $net]
         set xc [dict get $columns $net]
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.35}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.35}]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $rules::column_reach}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $rules::column_reach}]
         rect metal3 [expr {$xc - $half}] $y1 [expr {$xc + $half}] $y2
         port_label $net metal3 $xc $y1 $xc $y2
     }

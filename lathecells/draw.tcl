@@ -34,15 +34,13 @@ proc lathecells::bbox_reset {} {
 
 proc lathecells::bbox_add {x1 y1 x2 y2} {
     variable extent
-    set xs [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]]
-    set ys [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
-    if {$extent eq {}} {
-        set extent [list {*}[lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]]
-    } else {
+    set box [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+    if {$extent ne {}} {
         lassign $extent a b c d
-        set extent [list [expr {min($a, [lindex $xs 0])}] [expr {min($b, [lindex $ys 0])}] \
-                         [expr {max($c, [lindex $xs 1])}] [expr {max($d, [lindex $ys 1])}]]
+        lassign $box e f g h
+        set box [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
     }
+    set extent $box
 }
 
 proc lathecells::bbox {} {
@@ -50,12 +48,7 @@ proc lathecells::bbox {} {
     return $extent
 }
 
-# contact and via stacks, centred on x y
-proc lathecells::mcon_at {x y} {
-    set half [expr {$rules::mcon_w / 2.0}]
-    rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
+# square centred on x y
 proc lathecells::square {layer x y size} {
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -75,7 +68,7 @@ proc lathecells::stack_to_m3 {start x y} {
     }
     square metal2 $x $y $pad
     if {$first <= 0} {
-        mcon_at $x $y
+        square mcon $x $y $rules::mcon_w
     }
     if {$first <= 1} {
         square via1 $x $y $rules::via1_w

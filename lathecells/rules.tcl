@@ -60,6 +60,8 @@ namespace eval lathecells::rules {
 
     # library choices, not kit rules
     variable level_pitch 0.75
+    variable bar_w 0.30
+    variable column_reach 0.35
     variable pad_w 0.40
     variable column_w 0.40
     variable column_pitch 1.0

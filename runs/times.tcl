@@ -3,6 +3,7 @@ proc stamp {path} {
     exec stat --format=%.3Y $path
 }
 
+set failed 0
 foreach config $argv {
     set base [file join build signoff $config spec]
     if {![file isdirectory $base]} {
@@ -17,9 +18,15 @@ foreach config $argv {
             set log [file join $run run.log]
             if {![file exists $deck] || ![file exists $log]} {
                 puts "$config [file tail $bench] [file tail $run]: no deck or log"
+                incr failed
                 continue
             }
             set seconds [expr {[stamp $log] - [stamp $deck]}]
+            if {$seconds < 0} {
+                puts "$config [file tail $bench] [file tail $run]: log older than its deck"
+                incr failed
+                continue
+            }
             set total [expr {$total + $seconds}]
             incr runs
             puts [format "%s %s %s: %.1f s" $config [file tail $bench] [file tail $run] $seconds]
@@ -27,3 +34,4 @@ foreach config $argv {
         puts [format "%s %s: %d runs, %.1f s in all" $config [file tail $bench] $runs $total]
     }
 }
+exit [expr {$failed ? 1 : 0}]
