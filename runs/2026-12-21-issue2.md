@@ -1,12 +1,12 @@
 # Sign-off runs, 21 December 2026
 
 These runs closed the first step of the order of work. Each was `bash .ci/run` in a fresh
-clone of commit f65b077 with a copy of the shared folder beside it, with CI=true.
+clone of commit 849adf5 with a copy of the shared folder beside it, with CI=true.
 
 | run | cores | HOME | make test | make signoff | whole run |
 |---|---|---|---|---|---|
-| 1 | 8 | an empty folder | 40 s, 168 passed, 0 failed | 11 s | 52 s |
-| 2 | 2 (taskset) | unset | 39 s, 168 passed, 0 failed | 15 s | 55 s |
+| 1 | 8 | an empty folder | 39 s, 172 passed, 0 failed | 10 s | 49 s |
+| 2 | 2 (taskset) | unset | 38 s, 172 passed, 0 failed | 16 s | 55 s |
 
 ## Verdicts
 
@@ -27,7 +27,7 @@ the four pairs, and both faults were caught. The ring-spacing fault failed drc o
 
 | testbench | corners | time in run 1 | time in run 2 |
 |---|---|---|---|
-| `dp` (`benches/prim_dp.spice`) | 7 | 1.6 s in all | 4.5 s in all, 0.2 s to 1.2 s a corner |
+| `dp` (`benches/prim_dp.spice`) | 7 | 1.8 s in all | 4.1 s in all, 0.2 s to 1.1 s a corner |
 
 | corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
