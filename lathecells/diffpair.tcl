@@ -243,6 +243,7 @@ proc lathecells::diffpair_draw {parameters} {
     set spans [dict create]
     set strips {}
     set clear [expr {$rules::tap_row_clear + $rules::bar_w / 2.0}]
+    set bottom [dict get [diffpair_levels $parameters 0.0] S]
     foreach line $pattern {
         set levels [diffpair_row $parameters $line $base $columns]
         dict for {net y} $levels {
@@ -250,8 +251,7 @@ proc lathecells::diffpair_draw {parameters} {
         }
         set strip [expr {[dict get $levels DA] + $clear}]
         lappend strips $strip
-        set next [diffpair_levels $parameters 0.0]
-        set base [expr {$strip + $rules::tap_w_min + $clear - [dict get $next S]}]
+        set base [expr {$strip + $rules::tap_w_min + $clear - $bottom}]
     }
     set strips [lrange $strips 0 end-1]
 
@@ -269,9 +269,10 @@ proc lathecells::diffpair_draw {parameters} {
     lassign [bbox] x1 y1 x2 y2
     set margin $rules::ring_margin
     set tap [dict get {n p p n} $device]
+    # strips between rows reach the ring's inner edge, where they join it
+    set reach [expr {$ring ? $margin : 0.0}]
     foreach strip $strips {
-        tap_strip $tap [expr {$x1 - $ring * $margin}] $strip [expr {$x2 + $ring * $margin}] \
-            [expr {$strip + $rules::tap_w_min}]
+        tap_strip $tap [expr {$x1 - $reach}] $strip [expr {$x2 + $reach}] [expr {$strip + $rules::tap_w_min}]
     }
     if {$ring} {
         guard_around [dict get {n ptap p ntap} $device] [expr {$x1 - $margin}] [expr {$y1 - $margin}] \

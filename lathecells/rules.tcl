@@ -24,37 +24,20 @@ namespace eval lathecells::rules {
     variable poly_over_polyc 0.05
     variable poly_over_polyc_dir 0.08
     variable polyc_to_diff [dict create n 0.19 p 0.235]
-    variable li_w 0.17
-    variable li_space 0.17
     variable li_over_contact_dir 0.08
 
     # metals and vias as Magic draws them
     variable mcon_w 0.17
-    variable m1_w 0.14
-    variable m1_space 0.14
-    variable m1_over_mcon 0.03
-    variable m1_over_mcon_dir 0.06
     variable via1_w 0.26
     variable m_over_via1_dir 0.03
-    variable m2_w 0.14
-    variable m2_space 0.14
     variable via2_w 0.28
-    variable m2_over_via2_dir 0.045
-    variable m3_over_via2 0.025
-    variable m3_w 0.30
-    variable m3_space 0.30
 
     # taps and wells
     variable tap_w_min 0.29
-    variable tap_over_tapc_dir 0.12
     variable tapc_to_corner 0.2
-    variable mvdiff_to_tap 0.37
     variable nwell_over_mv 0.33
     variable ptap_to_nwell 0.13
     variable ntap_to_ptap 0.76
-    variable ndiff_to_nwell 0.34
-    variable nwell_w_min 0.84
-    variable dnwell_w_min 3.0
     variable nwell_over_dnwell_out 0.4
     variable nwell_over_dnwell_in 1.03
 
