@@ -6,6 +6,7 @@ namespace eval centroid_test {
     variable good [file join $root build mag dp_p_w4_l2_f4_r2.mag]
     variable missing [file join $root build tests centroid nothere.mag]
 }
+source [file join $centroid_test::root tests helpers.tcl]
 source [file join $centroid_test::root checks centroid_lib.tcl]
 
 # one device line as Magic writes it, substrate first and then gate, source and drain
@@ -31,33 +32,10 @@ proc centroid_test::verdict {text} {
     return [list [dict get $result pass] [format %.3f [dict get $result dx]] [format %.3f [dict get $result dy]]]
 }
 
-# exit status and output of the whole check, run in the scratch folder
-# The check writes its extractions under build/ of the working folder, so it runs in the
-# scratch folder to leave build/centroid of the project alone.
 proc centroid_test::check {args} {
     variable root
     variable scratch
-    file mkdir $scratch
-    set output [file join $scratch output.txt]
-    set here [pwd]
-    cd $scratch
-    try {
-        set status [catch {exec tclsh [file join $root checks centroid.tcl] {*}$args >& $output} message options]
-    } finally {
-        cd $here
-    }
-    set code 0
-    if {$status} {
-        set errorcode [dict get $options -errorcode]
-        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
-            error "the check did not run: $message"
-        }
-        set code [lindex $errorcode 2]
-    }
-    set handle [open $output]
-    set text [string trimright [read $handle] \n]
-    close $handle
-    return [list $code $text]
+    run_check $scratch [file join $root checks centroid.tcl] {*}$args
 }
 
 # exit status and the cell and verdict of each output line

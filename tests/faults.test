@@ -3,6 +3,7 @@ package require tcltest
 namespace eval faults_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
+source [file join $faults_test::root tests helpers.tcl]
 
 # a copy of the library and its scripts with one fault patch applied
 proc faults_test::patched_copy {patch} {
@@ -26,13 +27,7 @@ proc faults_test::patched_copy {patch} {
 }
 
 proc faults_test::centroid {copy cell} {
-    set here [pwd]
-    cd $copy
-    try {
-        catch {exec tclsh checks/centroid.tcl build/mag/$cell.mag} output
-    } finally {
-        cd $here
-    }
+    set output [lindex [run_check $copy [file join $copy checks centroid.tcl] build/mag/$cell.mag] 1]
     if {![regexp {A minus B (-?[0-9.]+), (-?[0-9.]+) grid steps} $output -> dx dy]} {
         error "no centroid line in: $output"
     }

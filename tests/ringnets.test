@@ -29,6 +29,7 @@ namespace eval ringnets_test {
         {cap "PW" "NW" 4610.4}
     } \n]
 }
+source [file join $ringnets_test::root tests helpers.tcl]
 source [file join $ringnets_test::root checks ringnets_lib.tcl]
 
 # .ext text of the header and the given body
@@ -52,33 +53,10 @@ proc ringnets_test::verdict {body expected} {
     lindex [split [ringnets::judge [ext $body] $expected] :] 0
 }
 
-# exit status and output of the whole check, run in the scratch folder
-# The check writes its extractions under build/ of the working folder, so it runs in the
-# scratch folder to leave build/ringnets of the project alone.
 proc ringnets_test::check {args} {
     variable root
     variable scratch
-    file mkdir $scratch
-    set output [file join $scratch output.txt]
-    set here [pwd]
-    cd $scratch
-    try {
-        set status [catch {exec tclsh [file join $root checks ringnets.tcl] {*}$args >& $output} message options]
-    } finally {
-        cd $here
-    }
-    set code 0
-    if {$status} {
-        set errorcode [dict get $options -errorcode]
-        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
-            error "the check did not run: $message"
-        }
-        set code [lindex $errorcode 2]
-    }
-    set handle [open $output]
-    set text [string trimright [read $handle] \n]
-    close $handle
-    return [list $code $text]
+    run_check $scratch [file join $root checks ringnets.tcl] {*}$args
 }
 
 file delete -force $ringnets_test::scratch
