@@ -43,9 +43,16 @@ tcltest::test aabb-hand "the AABB fault moves the centroids by the distances tha
     list [faults_test::centroid $copy dp_n_w0p42_l0p5_f2_r1] [faults_test::centroid $copy dp_p_w0p42_l0p5_f2_r2_open]
 } -result {{-316 0} {0 -900}}
 
+# the cells as built, copied into a scratch folder so that the check writes nothing into the project
 tcltest::test aabb-unpatched "the pairs as built have equal centroids" -body {
-    list [faults_test::centroid $faults_test::root dp_n_w0p42_l0p5_f2_r1] \
-        [faults_test::centroid $faults_test::root dp_p_w0p42_l0p5_f2_r2_open]
+    set copy [file join $faults_test::root build tests faults unpatched]
+    file delete -force $copy
+    file mkdir [file join $copy build mag]
+    file copy [file join $faults_test::root checks] $copy
+    foreach cell {dp_n_w0p42_l0p5_f2_r1 dp_p_w0p42_l0p5_f2_r2_open} {
+        file copy [file join $faults_test::root build mag $cell.mag] [file join $copy build mag]
+    }
+    list [faults_test::centroid $copy dp_n_w0p42_l0p5_f2_r1] [faults_test::centroid $copy dp_p_w0p42_l0p5_f2_r2_open]
 } -result {{0 0} {0 0}}
 
 tcltest::cleanupTests

@@ -1,9 +1,11 @@
+set helpers_root [file dirname [file dirname [file normalize [info script]]]]
+
 # exit status and output of a check script, run in folder
 # A check writes its extractions under build/ of the working folder, so tests run it in a
-# scratch folder to leave the project's build/ alone.
+# scratch folder to leave the project's build/ alone. Its output goes into that build/ too.
 proc run_check {folder script args} {
-    file mkdir $folder
-    set output [file join $folder output.txt]
+    file mkdir [file join $folder build]
+    set output [file join $folder build check-output.txt]
     set here [pwd]
     cd $folder
     try {
@@ -23,4 +25,119 @@ proc run_check {folder script args} {
     set text [string trimright [read $handle] \n]
     close $handle
     return [list $code $text]
+}
+
+# place one primitive through lathecells::make in a fresh Magic, in folder
+# Returns the exit code and whether a .mag was written.
+proc place_primitive {folder primitive parameters} {
+    file delete -force $folder
+    file mkdir $folder
+    set script [file join $folder place.tcl]
+    set out [open $script w]
+    puts $out [list lappend auto_path $::helpers_root]
+    puts $out "package require lathecells"
+    puts $out [list set lathecells::outdir $folder]
+    puts $out "if {\[catch {lathecells::make $primitive case [list $parameters]} message\]} {"
+    puts $out "    puts stderr \$message"
+    puts $out "    exit 1"
+    puts $out "}"
+    puts $out "exit 0"
+    close $out
+    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >& [file join $folder magic.out]}]
+    return [list $status [file exists [file join $folder case.mag]]]
+}
+
+# tests of a primitive's check: each good change of base is placed, each bad one refused
+proc parameter_cases {work primitive base good bad} {
+    set index 0
+    foreach parameters $good {
+        incr index
+        tcltest::test $primitive-good-$index "$primitive accepts $parameters" -body {
+            place_primitive [file join $work $primitive-good-$index] $primitive [dict merge $base $parameters]
+        } -result {0 1}
+    }
+    set index 0
+    foreach parameters $bad {
+        incr index
+        tcltest::test $primitive-bad-$index "$primitive refuses $parameters" -body {
+            place_primitive [file join $work $primitive-bad-$index] $primitive [dict merge $base $parameters]
+        } -result {1 0}
+    }
+}
+
+# the testbench deck with the models, corner and cell netlist after its title line, as signoff places them
+proc bench_wrap {deck cell process vdd temp} {
+    set models [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
+        sky130A libs.tech combined sky130.lib.spice]
+    set handle [open $deck]
+    set lines [split [read $handle] \n]
+    close $handle
+    set header [list ".lib $models $process" ".param vdd=$vdd" ".temp $temp"]
+    if {$cell ne ""} {
+        lappend header ".include [file normalize $cell]"
+    }
+    return [join [concat [lrange $lines 0 0] $header [lrange $lines 1 end]] \n]
+}
+
+proc bench_check_log {output} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error\y|simulation\(s\) aborted|simulation interrupted} $line]} {
+            error "ngspice reported an error: [string trim $line]"
+        }
+    }
+}
+
+# the one value printed as "name = number"
+proc bench_figure {output name} {
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp "^\\s*${name}\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] == 0} {
+        error "no $name line in the output"
+    }
+    if {[llength $values] > 1} {
+        error "$name printed [llength $values] times"
+    }
+    set value [lindex $values 0]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$name is not a number: $value"
+    }
+    return [expr {double($value)}]
+}
+
+# ngspice in batch mode on the deck text, in a scratch folder; its output
+proc bench_simulate {text} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $base bench_[pid]_[clock microseconds]]
+    file mkdir $folder
+    set here [pwd]
+    try {
+        cd $folder
+        set handle [open deck.spice w]
+        puts $handle $text
+        close $handle
+        set status [catch {exec ngspice -b deck.spice 2>@1} output options]
+    } finally {
+        cd $here
+        file delete -force $folder
+    }
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "ngspice did not run: $output"
+        }
+        error "ngspice exited with status [lindex $code 2]: [string range $output 0 400]"
+    }
+    bench_check_log $output
+    return $output
+}
+
+# expected is a target and a tolerance
+proc within_tolerance {expected actual} {
+    lassign $expected target tolerance
+    return [expr {[string is double -strict $actual] && abs($actual - $target) <= $tolerance}]
 }

@@ -3,53 +3,11 @@ package require tcltest
 namespace eval primitives_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable work [file join $root build tests primitives]
-    variable count 0
 }
-
-# place one primitive through lathecells::make in a fresh Magic; exit code and whether a .mag was written
-proc primitives_test::place {primitive parameters} {
-    variable root
-    variable work
-    variable count
-    set folder [file join $work case[incr count]]
-    file delete -force $folder
-    file mkdir $folder
-    set script [file join $folder place.tcl]
-    set out [open $script w]
-    puts $out [list lappend auto_path $root]
-    puts $out "package require lathecells"
-    puts $out [list set lathecells::outdir $folder]
-    puts $out "if {\[catch {lathecells::make $primitive case [list $parameters]} message\]} {"
-    puts $out "    puts stderr \$message"
-    puts $out "    exit 1"
-    puts $out "}"
-    puts $out "exit 0"
-    close $out
-    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-    set status [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >& [file join $folder magic.out]}]
-    return [list $status [file exists [file join $folder case.mag]]]
-}
-
-proc primitives_test::cases {primitive base good bad} {
-    foreach parameters $good {
-        tcltest::test $primitive-good-[incr ::primitives_test::count_good] \
-            "$primitive accepts $parameters" -body {
-            place $primitive [dict merge $base $parameters]
-        } -result {0 1}
-    }
-    foreach parameters $bad {
-        tcltest::test $primitive-bad-[incr ::primitives_test::count_bad] \
-            "$primitive refuses $parameters" -body {
-            place $primitive [dict merge $base $parameters]
-        } -result {1 0}
-    }
-}
-
-set primitives_test::count_good 0
-set primitives_test::count_bad 0
+source [file join $primitives_test::root tests helpers.tcl]
 
 namespace eval primitives_test {
-    cases diffpair {device n w 1 l 0.5 fingers 2 rows 1 dummies 1 ring 1} {
+    parameter_cases $work diffpair {device n w 1 l 0.5 fingers 2 rows 1 dummies 1 ring 1} {
         {device n} {device p}
         {w 0.42} {w 20}
         {l 0.5} {l 20}
@@ -69,7 +27,7 @@ namespace eval primitives_test {
         {width 4}
     }
 
-    cases guardring {kind ptap width 4 height 4 ring 0.29} {
+    parameter_cases $work guardring {kind ptap width 4 height 4 ring 0.29} {
         {kind ptap} {kind ntap} {kind dnw}
         {width 1} {width 500} {height 1} {height 500}
         {kind dnw width 1 height 1} {kind ntap width 1 height 1}
@@ -85,8 +43,9 @@ namespace eval primitives_test {
 }
 
 tcltest::test make-error-names-parameter "a refused parameter is named on stderr" -body {
-    primitives_test::place diffpair {device n w 0.415 l 0.5 fingers 2 rows 1 dummies 1 ring 1}
-    set in [open [file join $primitives_test::work case$primitives_test::count magic.out]]
+    set folder [file join $primitives_test::work named]
+    place_primitive $folder diffpair {device n w 0.415 l 0.5 fingers 2 rows 1 dummies 1 ring 1}
+    set in [open [file join $folder magic.out]]
     set text [read $in]
     close $in
     regexp {diffpair: w 0.415 is outside} $text
