@@ -21,7 +21,7 @@ proc lathecells::diffpair_dialog {parameters} {
     magic::add_entry fingers "Fingers per side (even)" $parameters
     magic::add_selectlist rows "Rows" {1 2} $parameters
     magic::add_entry dummies "Dummies per end" $parameters
-    magic::add_checkbox ring "Guard ring" $parameters
+    magic::add_selectlist ring "Guard ring" {0 1 dnw} $parameters
 }
 
 proc lathecells::diffpair_check {parameters} {
@@ -41,7 +41,7 @@ proc lathecells::diffpair_check {parameters} {
             error "diffpair: $key $value is outside $low to $high um"
         }
     }
-    foreach {key low high} {fingers 2 16 rows 1 2 dummies 0 4 ring 0 1} {
+    foreach {key low high} {fingers 2 16 rows 1 2 dummies 0 4} {
         set value [dict get $parameters $key]
         if {![string is integer -strict $value]} {
             error "diffpair: $key '$value' is not an integer"
@@ -49,6 +49,13 @@ proc lathecells::diffpair_check {parameters} {
         if {$value < $low || $value > $high} {
             error "diffpair: $key $value is outside $low to $high"
         }
+    }
+    set ring [dict get $parameters ring]
+    if {$ring ni {0 1 dnw}} {
+        error "diffpair: ring '$ring' is not 0, 1 or dnw"
+    }
+    if {$ring eq "dnw" && $device ne "n"} {
+        error "diffpair: ring dnw needs device n, because it isolates the p-well of an nfet pair"
     }
     if {[dict get $parameters fingers] % 2} {
         error "diffpair: fingers [dict get $parameters fingers] is odd"
@@ -134,36 +141,44 @@ proc lathecells::diffpair_row {parameters line base columns} {
     # diffusion and gates
     rect $diff 0 $base $right $top
     set reach {A {} B {}}
+    set runs {}
     for {set i 0} {$i < $count} {incr i} {
         set x1 [expr {$i * $pitch + $space}]
         set x2 [expr {$x1 + $l}]
         rect $gate $x1 $base $x2 $top
         set kind [lindex $line $i]
-        switch -- $kind {
-            A {
-                set y [dict get $levels GA]
-                rect poly $x1 [expr {$base - $rules::poly_endcap}] $x2 $base
-                rect poly $x1 $top $x2 [expr {$y + $half + $rules::poly_over_polyc}]
-            }
-            B {
-                set y [dict get $levels GB]
-                rect poly $x1 $top $x2 [expr {$top + $rules::poly_endcap}]
-                rect poly $x1 [expr {$y - $half - $rules::poly_over_polyc}] $x2 $base
-            }
-            D {
-                set y [dict get $levels S]
-                rect poly $x1 $top $x2 [expr {$top + $rules::poly_endcap}]
-                rect poly $x1 [expr {$y - $half - $rules::poly_over_polyc}] $x2 $base
-            }
+        set y [dict get $levels [dict get {A GA B GB D S} $kind]]
+        if {$kind eq "A"} {
+            rect poly $x1 [expr {$base - $rules::poly_endcap}] $x2 $base
+            rect poly $x1 $top $x2 [expr {$y + $half + $rules::poly_over_polyc}]
+        } else {
+            rect poly $x1 $top $x2 [expr {$top + $rules::poly_endcap}]
+            rect poly $x1 [expr {$y - $half - $rules::poly_over_polyc}] $x2 $base
         }
+        if {$kind ne "D"} {
+            dict lappend reach $kind $x1
+        }
+        if {[llength $runs] && [lindex $runs end 0] eq $kind} {
+            lset runs end 2 $x2
+        } else {
+            lappend runs [list $kind $x1 $x2]
+        }
+    }
+
+    # one gate contact for each run of neighbouring fingers on one level
+    # Neighbours with contacts of their own leave NPC gaps that Magic can write between 0.26 um
+    # and 0.27 um (npc.2), so their poly is joined at the contact and the contact spans the run.
+    foreach run $runs {
+        lassign $run kind x1 x2
+        set y [dict get $levels [dict get {A GA B GB D S} $kind]]
+        set edge [expr {$half + $rules::poly_over_polyc}]
+        rect poly $x1 [expr {$y - $edge}] $x2 [expr {$y + $edge}]
         set c1 [expr {$x1 + $rules::poly_over_polyc_dir}]
         set c2 [expr {$x2 - $rules::poly_over_polyc_dir}]
         rect polycont $c1 [expr {$y - $half}] $c2 [expr {$y + $half}]
         if {$kind eq "D"} {
             rect locali $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
             rect mcon $c1 [expr {$y - $half}] $c2 [expr {$y + $half}]
-        } else {
-            dict lappend reach $kind $x1
         }
     }
 
@@ -265,26 +280,37 @@ proc lathecells::diffpair_draw {parameters} {
         port_label $net metal3 $xc $y1 $xc $y2
     }
 
-    # body ring, or one tap strip under the pair
+    # body ring, or tap strips under and over the pair
     lassign [bbox] x1 y1 x2 y2
     set margin $rules::ring_margin
     set tap [dict get {n p p n} $device]
     # strips between rows reach the ring's inner edge, where they join it
-    set reach [expr {$ring ? $margin : 0.0}]
+    set reach [expr {$ring eq "0" ? 0.0 : $margin}]
     foreach strip $strips {
         tap_strip $tap [expr {$x1 - $reach}] $strip [expr {$x2 + $reach}] [expr {$strip + $rules::tap_w_min}]
     }
-    if {$ring} {
-        guard_around [dict get {n ptap p ntap} $device] [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
-            [expr {$x2 + $margin}] [expr {$y2 + $margin}] $rules::tap_w_min B
-    } else {
-        set top [expr {$y1 - $margin}]
-        set bottom [expr {$top - $rules::tap_w_min}]
-        tap_strip $tap $x1 $bottom $x2 $top
-        port_label B metal1 $x1 $bottom $x2 $top
-        if {$device eq "p"} {
-            set e $rules::nwell_over_mv
-            rect nwell [expr {$x1 - $e}] [expr {$bottom - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
+    switch -- $ring {
+        1 {
+            guard_around [dict get {n ptap p ntap} $device] [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+                [expr {$x2 + $margin}] [expr {$y2 + $margin}] $rules::tap_w_min B
+        }
+        dnw {
+            guard_around dnw [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+                [expr {$x2 + $margin}] [expr {$y2 + $margin}] $rules::tap_w_min {NW B}
+        }
+        0 {
+            # a strip on each side keeps every diffusion of a wide row within latch-up reach of a tap
+            set top [expr {$y1 - $margin}]
+            set bottom [expr {$top - $rules::tap_w_min}]
+            tap_strip $tap $x1 $bottom $x2 $top
+            port_label B metal1 $x1 $bottom $x2 $top
+            set low [expr {$y2 + $margin}]
+            set high [expr {$low + $rules::tap_w_min}]
+            tap_strip $tap $x1 $low $x2 $high
+            if {$device eq "p"} {
+                set e $rules::nwell_over_mv
+                rect nwell [expr {$x1 - $e}] [expr {$bottom - $e}] [expr {$x2 + $e}] [expr {$high + $e}]
+            }
         }
     }
 }
@@ -308,5 +334,9 @@ proc lathecells::diffpair_netlist {parameters cell} {
             }
         }
     }
-    return [subckt $cell {DA DB GA GB S B} $lines]
+    set ports {DA DB GA GB S B}
+    if {$ring eq "dnw"} {
+        lappend ports NW
+    }
+    return [subckt $cell $ports $lines]
 }

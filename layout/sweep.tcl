@@ -7,8 +7,11 @@ proc sweep_name {prefix parameters keys} {
     if {[dict exists $parameters dummies] && [dict get $parameters dummies] ne "1"} {
         append name _d[dict get $parameters dummies]
     }
-    if {[dict exists $parameters ring] && [dict get $parameters ring] eq "0"} {
-        append name _open
+    if {[dict exists $parameters ring]} {
+        switch -- [dict get $parameters ring] {
+            0 {append name _open}
+            dnw {append name _dnw}
+        }
     }
     return $name
 }
@@ -25,7 +28,11 @@ foreach parameters {
     {device n w 0.42 l 0.5 fingers 2 rows 1}
     {device p w 0.42 l 0.5 fingers 2 rows 2 ring 0}
     {device p w 4 l 2 fingers 4 rows 2}
-    {device n w 10 l 4 fingers 8 rows 2 dummies 2}
+    {device n w 2 l 1 fingers 2 rows 2 ring dnw}
+    {device p w 14 l 12.245 fingers 14 rows 2 dummies 1 ring 1}
+    {device n w 16.455 l 9.8 fingers 2 rows 2 dummies 1 ring 0}
+    {device p w 13.74 l 0.795 fingers 14 rows 1 dummies 3 ring 0}
+    {device n w 19.525 l 1.965 fingers 14 rows 2 dummies 3 ring 0}
 } {
     lappend sweep diffpair [sweep_name dp $parameters {device {} w w l l fingers f rows r}] $parameters
 }

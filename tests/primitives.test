@@ -16,6 +16,8 @@ namespace eval primitives_test {
         {dummies 0} {dummies 4}
         {ring 0} {ring 1}
         {device p ring 0}
+        {device n ring dnw}
+        {device n rows 2 ring dnw}
     } {
         {device q} {device nokit}
         {w 0.415} {w 20.005} {w 0.4225} {w wide}
@@ -23,7 +25,8 @@ namespace eval primitives_test {
         {fingers 1} {fingers 18} {fingers 3} {fingers 2.0}
         {rows 0} {rows 3}
         {dummies -1} {dummies 5}
-        {ring -1} {ring 2}
+        {ring -1} {ring 2} {ring DNW} {ring ptap}
+        {device p ring dnw}
         {width 4}
     }
 
