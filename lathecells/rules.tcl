@@ -51,4 +51,5 @@ namespace eval lathecells::rules {
     variable ring_margin 0.50
     variable ring_inner_min 1.0
     variable tap_row_clear 0.30
+    variable island_gap 0.50
 }

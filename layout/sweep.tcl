@@ -2,7 +2,7 @@
 proc sweep_name {prefix parameters keys} {
     set name $prefix
     foreach {key letter} $keys {
-        append name _$letter[string map {. p} [dict get $parameters $key]]
+        append name _$letter[string map {. p { } x} [dict get $parameters $key]]
     }
     if {[dict exists $parameters dummies] && [dict get $parameters dummies] ne "1"} {
         append name _d[dict get $parameters dummies]
@@ -35,4 +35,14 @@ foreach parameters {
     {device n w 19.525 l 1.965 fingers 14 rows 2 dummies 3 ring 0}
 } {
     lappend sweep diffpair [sweep_name dp $parameters {device {} w w l l fingers f rows r}] $parameters
+}
+foreach parameters {
+    {device n w 0.42 l 0.5 cascode_w 0.42 cascode_l 0.5 ratio {1 1}}
+    {device p w 0.42 l 0.5 cascode_w 0.42 cascode_l 0.5 ratio {1 1} dummies 0 ring 0}
+    {device n w 2 l 2 cascode_w 2 cascode_l 1 ratio {1 4 1}}
+    {device p w 3 l 2 cascode_w 6 cascode_l 6 ratio {1 2 3}}
+    {device n w 20 l 20 cascode_w 10 cascode_l 4 ratio {2 4} dummies 2 ring 0}
+    {device p w 10 l 4 cascode_w 20 cascode_l 0.5 ratio {1 8} dummies 4}
+} {
+    lappend sweep mirror [sweep_name cm $parameters {device {} w w l l cascode_w cw cascode_l cl ratio m}] $parameters
 }
