@@ -41,6 +41,17 @@ namespace eval lathecells::rules {
     variable nwell_over_dnwell_out 0.4
     variable nwell_over_dnwell_in 1.03
 
+    # res_xhigh_po, drawn in Magic's uhrpoly with xpc heads
+    variable xres_model sky130_fd_pr__res_xhigh_po
+    variable xres_widths {0.35 0.69 1.41 2.85 5.73}
+    variable xres_marker_over_xpc 0.08
+    # the body between the heads must be 0.35 um long too (P+ poly.1a)
+    variable xres_body_min 0.35
+    variable xres_l_min [expr {$xres_body_min + 2 * $xres_marker_over_xpc}]
+    variable xpc_extend 2.16
+    variable xres_to_diff 0.48
+    variable m1_over_mcon_dir 0.06
+
     # library choices, not kit rules
     variable level_pitch 0.75
     variable bar_w 0.30
@@ -52,4 +63,10 @@ namespace eval lathecells::rules {
     variable ring_inner_min 1.0
     variable tap_row_clear 0.30
     variable island_gap 0.50
+    # ladder units stand as far apart as in the PDK's own generator, though poly.2 allows 0.21 um
+    variable xres_space 0.48
+    variable xres_l_max 100
+    variable ladder_units_min 2
+    variable ladder_units_max 32
+    variable ladder_dummies_max 4
 }

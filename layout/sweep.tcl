@@ -46,3 +46,11 @@ foreach parameters {
 } {
     lappend sweep mirror [sweep_name cm $parameters {device {} w w l l cascode_w cw cascode_l cl ratio m}] $parameters
 }
+foreach parameters {
+    {width 0.35 length 0.51 units 2 taps 1 dummies 0}
+    {width 0.35 length 50 units 16 taps {9 10}}
+    {width 1.41 length 8 units 6 taps {1 3 5}}
+    {width 5.73 length 100 units 3 taps {1 2} dummies 2}
+} {
+    lappend sweep ladder [sweep_name lad $parameters {width w length l units u taps t}] $parameters
+}
