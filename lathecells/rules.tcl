@@ -52,6 +52,17 @@ namespace eval lathecells::rules {
     variable xres_to_diff 0.48
     variable m1_over_mcon_dir 0.06
 
+    # cap_mim_m3_1, with Magic's contact sizes where a rule names a cut
+    variable mim_model sky130_fd_pr__cap_mim_m3_1
+    variable capm_w_min 1.0
+    variable m3_over_capm 0.14
+    variable capm_over_mimcc 0.08
+    variable capm_to_via3 0.08
+    variable capm_to_m3 1.34
+    variable via3_w 0.32
+    variable m3_space 0.3
+    variable m4_space 0.3
+
     # library choices, not kit rules
     variable level_pitch 0.75
     variable bar_w 0.30
@@ -69,4 +80,19 @@ namespace eval lathecells::rules {
     variable ladder_units_min 2
     variable ladder_units_max 32
     variable ladder_dummies_max 4
+    # MIM array
+    variable mim_w_max 20.0
+    variable mim_count_max 32
+    variable mim_total_max 64
+    variable mim_caps_max 8
+    variable mim_side_max 9
+    variable mim_unit_space 1.0
+    variable mim_patch_inset 0.05
+    variable mim_track_w 0.4
+    variable mim_track_pitch 0.7
+    variable mim_track_clear 0.3
+    variable mim_bottom_reach 1.0
+    variable mim_ring_margin 0.5
+    variable mim_bus_gap 3.0
+    variable mim_bar_w 0.6
 }

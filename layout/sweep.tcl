@@ -54,3 +54,13 @@ foreach parameters {
 } {
     lappend sweep ladder [sweep_name lad $parameters {width w length l units u taps t}] $parameters
 }
+foreach parameters {
+    {w 1 l 1 counts {1 1} ring 0}
+    {w 1 l 1 counts {4 2 1 1} ring 1}
+    {w 3 l 3 counts {2 2 1} ring 0}
+    {w 2 l 6 counts {9 3} ring 0}
+    {w 5 l 5 counts {8 4 2 1 1} ring 1}
+    {w 20 l 20 counts {2 1} ring 1}
+} {
+    lappend sweep mimarray [sweep_name mim $parameters {w w l l counts c}] $parameters
+}
