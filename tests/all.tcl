@@ -1,10 +1,15 @@
 # each suite runs in its own tclsh; a suite that ends without its totals counts as failed
 set here [file dirname [file normalize [info script]]]
+source [file join $here misses.tcl]
 set passed 0
 set failed 0
+set missed 0
 set broken {}
+set listed [misses::read [file join $here known-misses.txt]]
+set suites {}
 foreach suite [lsort [glob -directory $here *.test]] {
     set name [file tail $suite]
+    lappend suites $name
     set start [clock milliseconds]
     catch {exec [info nameofexecutable] $suite 2>@1} output
     puts $output
@@ -14,19 +19,34 @@ foreach suite [lsort [glob -directory $here *.test]] {
         incr failed
         continue
     }
+    set verdict [misses::judge $name $output $listed]
+    set misses [llength [dict get $verdict misses]]
     incr passed $pass
-    incr failed [expr {$fail + $skip}]
+    incr missed $misses
+    incr failed [expr {$fail - $misses + $skip}]
     if {$skip} {
         lappend broken "$name: $skip skipped, counted as failed"
     }
-    if {$pass + $fail + $skip != $total || $total == 0} {
+    if {$pass + $fail + $skip != $total || $total == 0 || [llength [dict get $verdict failures]] + $misses != $fail} {
         lappend broken "$name: $total tests, $pass passed, $fail failed"
         incr failed
     }
-    puts [format "suite %s: %d passed, %d failed, %.1f s" $name $pass $fail $seconds]
+    # a listed miss that passes is taken off the list
+    foreach test [dict get $verdict passing] {
+        lappend broken "$name: $test passes but is listed in known-misses.txt"
+        incr failed
+    }
+    puts [format "suite %s: %d passed, %d failed, %d listed misses, %.1f s" $name $pass [expr {$fail - $misses}] $misses $seconds]
+}
+foreach key [dict keys $listed] {
+    if {[lindex $key 0] ni $suites} {
+        lappend broken "known-misses.txt names $key, whose suite does not exist"
+        incr failed
+    }
 }
 foreach line $broken {
     puts "broken $line"
 }
+puts "listed misses: $missed"
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

@@ -289,10 +289,11 @@ proc mimarray_test::kit_value {name} {
     return $value
 }
 
-proc mimarray_test::extracted {} {
+# the cell under the testbench's name, drawn with the given parameters and extracted by Magic
+proc mimarray_test::extracted {{parameters {w 5 l 5 counts {8 4 2 1 1} ring 1}} {name extract}} {
     variable work
     variable cell
-    set folder [file join $work extract]
+    set folder [file join $work $name]
     file mkdir $folder
     set script [file join $folder extract.tcl]
     set out [open $script w]
@@ -300,7 +301,7 @@ proc mimarray_test::extracted {} {
     puts $out "package require lathecells"
     puts $out [list set lathecells::outdir $folder]
     puts $out "if {\[catch {"
-    puts $out "    lathecells::make mimarray $cell {w 5 l 5 counts {8 4 2 1 1} ring 1}"
+    puts $out "    lathecells::make mimarray $cell [list $parameters]"
     puts $out "    cd [list $folder]"
     puts $out "    load $cell -silent"
     puts $out "    extract all"
@@ -331,5 +332,13 @@ tcltest::test mimarray-hand-1 "the largest capacitor after extraction agrees wit
     set measured [bench_figure $output c_big_ff]
     list [format %.1f $expected] [expr {abs($measured / $expected - 1) <= 0.10}]
 } -result {424.4 1}
+
+# Listed in tests/known-misses.txt: routing capacitance that is not in proportion to the
+# counts puts 1 um units at about 1.3 %.
+tcltest::test mimarray-small-1 "units of 1 um hold the ratio of counts 8 4 2 1 1 within 1 %" -body {
+    set netlist [mimarray_test::extracted {w 1 l 1 counts {8 4 2 1 1} ring 1} small]
+    set value [bench_figure [bench_simulate [bench_wrap $mimarray_test::deck $netlist tt 3.3 27]] ratio_err_pct]
+    expr {$value <= 1.0 ? "met" : "not met: $value %"}
+} -result met
 
 tcltest::cleanupTests
