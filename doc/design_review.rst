@@ -6,12 +6,14 @@ failing case, the fix that the plan now makes and the test, locked
 specification row or run that covers each. R1 to R13 are described in Design
 review of the plan, Findings, and S1 to S5 in Design review of the plan,
 Review of the revision. C1 to C3 are the three cases of the second review.
+P1 to P4 are the findings of the review of the first step, which drew a
+random set of legal primitive parameters and read the project's files.
 
 The steps are those of the architecture, Order of work. The project is at
-step 1, so most of the covering tests are not built yet. A part that is not
-built yet stays on the pending list in ``signoff/pending`` until the step
-that brings its test, in rows narrowed from its locked row (for example one
-``ota:spec`` row for each OTA row of the specification).
+step 2, so most of the covering tests of the blocks are not built yet. A
+part that is not built yet stays on the pending list in ``signoff/pending``
+until the step that brings its test, in rows narrowed from its locked row
+(for example one ``ota:spec`` row for each OTA row of the specification).
 
 .. list-table::
    :header-rows: 1
@@ -106,20 +108,20 @@ that brings its test, in rows narrowed from its locked row (for example one
        outside any ``catch``, names the cell, exits non-zero on a bad
        parameter and writes no ``.mag``. ``NAME_convert`` and
        ``NAME_dialog`` keep the parameter dialog working.
-     - The tcltest cases in ``tests/primitives.test`` that give guardring
-       and diffpair a bad parameter through ``lathecells::make`` and expect
-       a non-zero exit and no ``.mag``. The mirror, the MIM array and the
-       ladder are not built yet. Step 2 brings their cases, and they stay
-       in ``signoff/pending`` under its ``primitives:spec`` row until then.
+     - The tcltest cases in ``tests/primitives.test``, ``tests/mirror.test``,
+       ``tests/mimarray.test`` and ``tests/ladder.test`` that give each
+       primitive every parameter one step past its limit through
+       ``lathecells::make`` and expect a non-zero exit and no ``.mag``.
    * - R9. Mirror with one output
      - Two mirror instances that share an input would put two diodes in
        parallel, which halves every output and fails LVS against a
        one-diode schematic.
      - serious
      - The mirror takes a list of ratios and has the ports OUT1 to OUTn.
-     - Not built yet. Step 2 brings the two-output sweep cell in DRC and
-       LVS and the cm_ratio row. The mirror stays in ``signoff/pending``
-       under its ``primitives:spec`` row until then.
+     - The two-output sweep cells ``cm_n_w2_l2_cw2_cl1_m1x4x1`` and
+       ``cm_p_w3_l2_cw6_cl6_m1x2x3`` in the drc, lvs and pex checks of
+       ``signoff/primitives.toml``, and the cm_ratio row on the first of
+       them at every corner.
    * - R10. xschem netlist without a live top subcircuit
      - ``xschem -n -s -q -x`` leaves ``top_is_subckt`` at 0 and writes the
        top level as a comment, so LVS and every testbench would find no
@@ -260,3 +262,48 @@ that brings its test, in rows narrowed from its locked row (for example one
        the quiescent testbench, each with the rows of its figures and a test
        of the choice of the worse value with unequal values in both orders.
        The OTA stays in ``signoff/pending`` under its ``ota:spec`` rows until then.
+   * - P1. NPC spacing at the gate contacts of a pair
+     - ``diffpair {device p w 14 l 12.245 fingers 14 rows 2 dummies 1 ring
+       1}`` failed the KLayout rule npc.2 in 12 places. Neighbouring
+       fingers of one side had contacts 0.45 um apart, and the NPC that
+       Magic writes around their contact cuts, which sit on a fixed grid,
+       left gaps between 0.26 um and 0.27 um for some lengths.
+     - serious
+     - Neighbouring fingers whose contacts share a level are joined in poly
+       at that level and get one contact across the run, so no gap is left
+       between them. The mirror draws every gate bar the same way.
+     - The sweep cell ``dp_p_w14_l12p245_f14_r2`` in the drc check of
+       ``signoff/primitives.toml``.
+   * - P2. Latch-up reach of an open pair
+     - ``diffpair {device n w 16.455 l 9.8 fingers 2 rows 2 dummies 1 ring
+       0}`` and ``{device n w 19.525 l 1.965 fingers 14 rows 2 dummies 3
+       ring 0}`` failed Magic's LU.2, and ``{device p w 13.74 l 0.795
+       fingers 14 rows 1 dummies 3 ring 0}`` failed LU.3, because an open
+       pair had one tap strip under its rows, more than 15 um from the top
+       of a wide row.
+     - serious
+     - An open pair is drawn clean on its own with a tap strip under and
+       over its rows, besides the strip between two rows, so it passes DRC
+       alone and inside a block's ring.
+     - The three sweep cells ``dp_n_w16p455_l9p8_f2_r2_open``,
+       ``dp_n_w19p525_l1p965_f14_r2_d3_open`` and
+       ``dp_p_w13p74_l0p795_f14_r1_d3_open`` in the drc check of
+       ``signoff/primitives.toml``.
+   * - P3. Check output at the project root
+     - A test of the centroid check ran it in the project's own folder, so
+       its output was written to ``output.txt`` at the root and committed.
+     - serious
+     - A check run by a test writes its output under ``build/`` of its
+       folder, and the test of the unpatched pairs runs in a scratch copy.
+     - ``tests/faults.test`` and ``tests/helpers.tcl``. The file is
+       removed.
+   * - P4. Deep n-well ring without LVS through a device
+     - The deep n-well ring cell holds no device, which signoff's LVS does
+       not accept, so its isolated p-well and n-well ring had never been
+       matched against a schematic.
+     - serious
+     - The pair takes ``ring dnw``, which places an nfet pair in the
+       isolated p-well with the n-tap ring of the deep n-well as the port
+       NW.
+     - The sweep cell ``dp_n_w2_l1_f2_r2_dnw`` in the drc, lvs and pex
+       checks of ``signoff/primitives.toml``.

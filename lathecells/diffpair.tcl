@@ -29,27 +29,8 @@ proc lathecells::diffpair_check {parameters} {
     if {$device ni {n p}} {
         error "diffpair: device '$device' is not n or p"
     }
-    foreach {key low high} [list w $rules::w_min $rules::w_max l $rules::l_min $rules::l_max] {
-        set value [dict get $parameters $key]
-        if {![string is double -strict $value]} {
-            error "diffpair: $key '$value' is not a number"
-        }
-        if {![on_grid $value]} {
-            error "diffpair: $key $value is off the $rules::grid um grid"
-        }
-        if {$value < $low || $value > $high} {
-            error "diffpair: $key $value is outside $low to $high um"
-        }
-    }
-    foreach {key low high} {fingers 2 16 rows 1 2 dummies 0 4} {
-        set value [dict get $parameters $key]
-        if {![string is integer -strict $value]} {
-            error "diffpair: $key '$value' is not an integer"
-        }
-        if {$value < $low || $value > $high} {
-            error "diffpair: $key $value is outside $low to $high"
-        }
-    }
+    set parameters [check_lengths diffpair $parameters [list w $rules::w_min $rules::w_max l $rules::l_min $rules::l_max]]
+    set parameters [check_integers diffpair $parameters {fingers 2 16 rows 1 2 dummies 0 4}]
     set ring [dict get $parameters ring]
     if {$ring ni {0 1 dnw}} {
         error "diffpair: ring '$ring' is not 0, 1 or dnw"

@@ -113,6 +113,39 @@ proc lathecells::tap_strip {tap x1 y1 x2 y2 {inset {}}} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# each key of limits a length in um on the grid, from low to high
+proc lathecells::check_lengths {name parameters limits} {
+    foreach {key low high} $limits {
+        set value [dict get $parameters $key]
+        if {![string is double -strict $value]} {
+            error "$name: $key '$value' is not a number"
+        }
+        if {![on_grid $value]} {
+            error "$name: $key $value is off the $rules::grid um grid"
+        }
+        if {$value < $low || $value > $high} {
+            error "$name: $key $value is outside $low to $high um"
+        }
+    }
+    return $parameters
+}
+
+# each key of limits a whole number from low to high, read as decimal so that 010 is ten
+proc lathecells::check_integers {name parameters limits} {
+    foreach {key low high} $limits {
+        set value [dict get $parameters $key]
+        if {![regexp {^[-+]?[0-9]+$} $value]} {
+            error "$name: $key '$value' is not an integer"
+        }
+        scan $value %d value
+        if {$value < $low || $value > $high} {
+            error "$name: $key $value is outside $low to $high"
+        }
+        dict set parameters $key $value
+    }
+    return $parameters
+}
+
 # place one primitive into a new cell and save it
 proc lathecells::make {name cell params} {
     variable outdir

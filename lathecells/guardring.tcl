@@ -26,26 +26,8 @@ proc lathecells::guardring_check {parameters} {
     if {$kind ni {ptap ntap dnw}} {
         error "guardring: kind '$kind' is not one of ptap, ntap, dnw"
     }
-    foreach key {width height ring} {
-        set value [dict get $parameters $key]
-        if {![string is double -strict $value]} {
-            error "guardring: $key '$value' is not a number"
-        }
-        if {![on_grid $value]} {
-            error "guardring: $key $value is off the $rules::grid um grid"
-        }
-    }
-    set ring [dict get $parameters ring]
-    if {$ring < $rules::tap_w_min || $ring > 5.0} {
-        error "guardring: ring $ring is outside $rules::tap_w_min to 5 um"
-    }
-    foreach key {width height} {
-        set value [dict get $parameters $key]
-        if {$value < $rules::ring_inner_min || $value > 500.0} {
-            error "guardring: $key $value is outside $rules::ring_inner_min to 500 um"
-        }
-    }
-    return $parameters
+    check_lengths guardring $parameters [list ring $rules::tap_w_min 5.0 \
+        width $rules::ring_inner_min 500.0 height $rules::ring_inner_min 500.0]
 }
 
 # a closed tap ring outside the inner box; returns the outer box

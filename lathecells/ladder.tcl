@@ -22,17 +22,9 @@ proc lathecells::ladder_dialog {parameters} {
     magic::add_entry dummies "Dummies per end" $parameters
 }
 
-proc lathecells::ladder_decimal {value} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
-}
-
-proc lathecells::ladder_integer {value} {
-    regexp {^-?[0-9]+$} $value
-}
-
 proc lathecells::ladder_check {parameters} {
     set width [dict get $parameters width]
-    if {![ladder_decimal $width]} {
+    if {![string is double -strict $width]} {
         error "ladder: width '$width' is not a number"
     }
     set known {}
@@ -46,28 +38,9 @@ proc lathecells::ladder_check {parameters} {
     }
     dict set parameters width $known
 
-    set length [dict get $parameters length]
-    if {![ladder_decimal $length]} {
-        error "ladder: length '$length' is not a number"
-    }
-    if {![on_grid $length]} {
-        error "ladder: length $length is off the $rules::grid um grid"
-    }
-    if {$length < $rules::xres_l_min || $length > $rules::xres_l_max} {
-        error "ladder: length $length is outside $rules::xres_l_min to $rules::xres_l_max um"
-    }
-
-    foreach {key low high} [list units $rules::ladder_units_min $rules::ladder_units_max dummies 0 $rules::ladder_dummies_max] {
-        set value [dict get $parameters $key]
-        if {![ladder_integer $value]} {
-            error "ladder: $key '$value' is not an integer"
-        }
-        set value [scan $value %d]
-        dict set parameters $key $value
-        if {$value < $low || $value > $high} {
-            error "ladder: $key $value is outside $low to $high"
-        }
-    }
+    set parameters [check_lengths ladder $parameters [list length $rules::xres_l_min $rules::xres_l_max]]
+    set parameters [check_integers ladder $parameters [list units $rules::ladder_units_min $rules::ladder_units_max \
+        dummies 0 $rules::ladder_dummies_max]]
 
     set taps [dict get $parameters taps]
     set units [dict get $parameters units]
@@ -77,7 +50,7 @@ proc lathecells::ladder_check {parameters} {
     set last 0
     set checked {}
     foreach tap $taps {
-        if {![ladder_integer $tap]} {
+        if {![regexp {^-?[0-9]+$} $tap]} {
             error "ladder: taps '$taps' is not a list of integers"
         }
         set tap [scan $tap %d]

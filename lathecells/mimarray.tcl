@@ -22,18 +22,8 @@ proc lathecells::mimarray_dialog {parameters} {
 }
 
 proc lathecells::mimarray_check {parameters} {
-    foreach key {w l} {
-        set value [dict get $parameters $key]
-        if {![string is double -strict $value]} {
-            error "mimarray: $key '$value' is not a number"
-        }
-        if {![on_grid $value]} {
-            error "mimarray: $key $value is off the $rules::grid um grid"
-        }
-        if {$value < $rules::capm_w_min || $value > $rules::mim_w_max} {
-            error "mimarray: $key $value is outside $rules::capm_w_min to $rules::mim_w_max um"
-        }
-    }
+    set parameters [check_lengths mimarray $parameters \
+        [list w $rules::capm_w_min $rules::mim_w_max l $rules::capm_w_min $rules::mim_w_max]]
     set counts [dict get $parameters counts]
     if {![string is list $counts] || [llength $counts] == 0} {
         error "mimarray: counts '$counts' is not a list of unit counts"
@@ -57,13 +47,7 @@ proc lathecells::mimarray_check {parameters} {
     if {$total > $rules::mim_total_max} {
         error "mimarray: counts add up to $total units, more than $rules::mim_total_max"
     }
-    set ring [dict get $parameters ring]
-    if {![string is integer -strict $ring]} {
-        error "mimarray: ring '$ring' is not an integer"
-    }
-    if {$ring < 0 || $ring > 1} {
-        error "mimarray: ring $ring is outside 0 to 1"
-    }
+    set parameters [check_integers mimarray $parameters {ring 0 1}]
     dict set parameters counts $values
     return $parameters
 }

@@ -30,40 +30,24 @@ proc lathecells::mirror_check {parameters} {
     if {$device ni {n p}} {
         error "mirror: device '$device' is not n or p"
     }
-    foreach {key low high} [list w $rules::w_min $rules::w_max l $rules::l_min $rules::l_max \
-                                cascode_w $rules::w_min $rules::w_max cascode_l $rules::l_min $rules::l_max] {
-        set value [dict get $parameters $key]
-        if {![string is double -strict $value]} {
-            error "mirror: $key '$value' is not a number"
-        }
-        if {![on_grid $value]} {
-            error "mirror: $key $value is off the $rules::grid um grid"
-        }
-        if {$value < $low || $value > $high} {
-            error "mirror: $key $value is outside $low to $high um"
-        }
-    }
+    set parameters [check_lengths mirror $parameters [list w $rules::w_min $rules::w_max l $rules::l_min $rules::l_max \
+        cascode_w $rules::w_min $rules::w_max cascode_l $rules::l_min $rules::l_max]]
     set ratio [dict get $parameters ratio]
     if {[catch {llength $ratio} size] || $size < 2 || $size > 9} {
         error "mirror: ratio '$ratio' is not a list of an input and one to eight outputs"
     }
-    foreach units $ratio {
-        if {![string is integer -strict $units] || $units < 1 || $units > 16} {
-            error "mirror: ratio entry '$units' is not an integer from 1 to 16"
+    set units {}
+    foreach entry $ratio {
+        if {![regexp {^[0-9]+$} $entry] || [scan $entry %d] < 1 || [scan $entry %d] > 16} {
+            error "mirror: ratio entry '$entry' is not an integer from 1 to 16"
         }
+        lappend units [scan $entry %d]
     }
-    if {[tcl::mathop::+ {*}$ratio] > 64} {
+    if {[tcl::mathop::+ {*}$units] > 64} {
         error "mirror: ratio $ratio has more than 64 units"
     }
-    foreach {key low high} {dummies 0 4 ring 0 1} {
-        set value [dict get $parameters $key]
-        if {![string is integer -strict $value]} {
-            error "mirror: $key '$value' is not an integer"
-        }
-        if {$value < $low || $value > $high} {
-            error "mirror: $key $value is outside $low to $high"
-        }
-    }
+    dict set parameters ratio $units
+    set parameters [check_integers mirror $parameters {dummies 0 4 ring 0 1}]
     return $parameters
 }
 

@@ -9,9 +9,12 @@ of a 3.3 V capacitive MEMS readout are built from it.
 | `ota_classab` | Fully differential tail-current-booster class-AB OTA with a boost mode, a static-tail mode, double-sampling CMFB and power-down |
 | `por_bor` | Power-on reset and brown-out monitor that holds the interface in power-down until the supply is good |
 
-The guard ring (`guardring`) and the common-centroid pair (`diffpair`) are drawn and signed
-off. The cascoded mirror, the MIM array, the ladder and both blocks are not built yet, and
-every part of the plan that is not built yet is listed in `signoff/pending`.
+The five primitives are drawn: the guard ring (`guardring`), the common-centroid pair
+(`diffpair`), the cascoded mirror (`mirror`), the MIM unit array (`mimarray`) and the
+res_xhigh_po ladder (`ladder`). Their sweep cells pass DRC, LVS and extraction in
+`signoff run signoff/primitives.toml`, except the LVS of the ring cells, which holds no
+device and stays open with a `tool:` row. Both blocks are not built yet, and every part of
+the plan that is not built yet is listed in `signoff/pending`.
 
 ## Tools
 
