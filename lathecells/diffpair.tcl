@@ -5,13 +5,7 @@ proc lathecells::diffpair_defaults {} {
 }
 
 proc lathecells::diffpair_convert {parameters} {
-    set result [dict create]
-    foreach {from to} {device device w w l l nf fingers fingers fingers rows rows dummies dummies ring ring} {
-        if {[dict exists $parameters $from]} {
-            dict set result $to [dict get $parameters $from]
-        }
-    }
-    return $result
+    convert_keys $parameters {device device w w l l nf fingers fingers fingers rows rows dummies dummies ring ring}
 }
 
 proc lathecells::diffpair_dialog {parameters} {

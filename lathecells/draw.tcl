@@ -113,6 +113,17 @@ proc lathecells::tap_strip {tap x1 y1 x2 y2 {inset {}}} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# parameters of Magic's dialog under the names of the primitive, from pairs of names
+proc lathecells::convert_keys {parameters names} {
+    set result [dict create]
+    foreach {from to} $names {
+        if {[dict exists $parameters $from]} {
+            dict set result $to [dict get $parameters $from]
+        }
+    }
+    return $result
+}
+
 # each key of limits a length in um on the grid, from low to high
 proc lathecells::check_lengths {name parameters limits} {
     foreach {key low high} $limits {

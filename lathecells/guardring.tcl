@@ -5,13 +5,7 @@ proc lathecells::guardring_defaults {} {
 }
 
 proc lathecells::guardring_convert {parameters} {
-    set result [dict create]
-    foreach key {kind width height ring} {
-        if {[dict exists $parameters $key]} {
-            dict set result $key [dict get $parameters $key]
-        }
-    }
-    return $result
+    convert_keys $parameters {kind kind width width height height ring ring}
 }
 
 proc lathecells::guardring_dialog {parameters} {

@@ -5,13 +5,7 @@ proc lathecells::ladder_defaults {} {
 }
 
 proc lathecells::ladder_convert {parameters} {
-    set result [dict create]
-    foreach {from to} {w width width width l length length length nx units units units taps taps dummies dummies} {
-        if {[dict exists $parameters $from]} {
-            dict set result $to [dict get $parameters $from]
-        }
-    }
-    return $result
+    convert_keys $parameters {w width width width l length length length nx units units units taps taps dummies dummies}
 }
 
 proc lathecells::ladder_dialog {parameters} {

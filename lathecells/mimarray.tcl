@@ -5,13 +5,7 @@ proc lathecells::mimarray_defaults {} {
 }
 
 proc lathecells::mimarray_convert {parameters} {
-    set result [dict create]
-    foreach key {w l counts ring} {
-        if {[dict exists $parameters $key]} {
-            dict set result $key [dict get $parameters $key]
-        }
-    }
-    return $result
+    convert_keys $parameters {w w l l counts counts ring ring}
 }
 
 proc lathecells::mimarray_dialog {parameters} {

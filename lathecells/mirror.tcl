@@ -5,13 +5,7 @@ proc lathecells::mirror_defaults {} {
 }
 
 proc lathecells::mirror_convert {parameters} {
-    set result [dict create]
-    foreach key {device w l cascode_w cascode_l ratio dummies ring} {
-        if {[dict exists $parameters $key]} {
-            dict set result $key [dict get $parameters $key]
-        }
-    }
-    return $result
+    convert_keys $parameters {device device w w l l cascode_w cascode_w cascode_l cascode_l ratio ratio dummies dummies ring ring}
 }
 
 proc lathecells::mirror_dialog {parameters} {

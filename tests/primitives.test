@@ -69,7 +69,10 @@ tcltest::test gencell-places "magic::gencell places each primitive with its para
     puts $out "load second -silent"
     puts $out "box 0 0 0 0"
     puts $out "magic::gencell lathecells::guardring ring kind dnw width 2 height 2 ring 0.29"
-    puts $out "foreach child \[concat \[cellname list children first\] \[cellname list children second\]\] {"
+    puts $out "load third -silent"
+    puts $out "box 0 0 0 0"
+    puts $out "magic::gencell lathecells::mirror mirror device p w 1 l 0.5 cascode_w 1 cascode_l 0.5 ratio {1 2} dummies 0 ring 0"
+    puts $out "foreach child \[concat \[cellname list children first\] \[cellname list children second\] \[cellname list children third\]\] {"
     puts $out "    set parameters \[cellname list property \$child parameters\]"
     puts $out "    puts \"placed: \[cellname list property \$child gencell\] \[lindex \$parameters 1\]\""
     puts $out "}"
@@ -78,6 +81,6 @@ tcltest::test gencell-places "magic::gencell places each primitive with its para
     set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
     set text [exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
     lsort [regexp -all -inline -line {^placed: .*$} $text]
-} -result {{placed: diffpair p} {placed: guardring dnw}}
+} -result {{placed: diffpair p} {placed: guardring dnw} {placed: mirror p}}
 
 tcltest::cleanupTests
