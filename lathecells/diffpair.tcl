@@ -245,49 +245,18 @@ proc lathecells::diffpair_draw {parameters} {
     }
     set strips [lrange $strips 0 end-1]
 
-    set half [expr {$rules::column_w / 2.0}]
     foreach net {DA DB GA GB S} {
-        set ys [dict get $spans $net]
-        set xc [dict get $columns $net]
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $rules::column_reach}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $rules::column_reach}]
-        rect metal3 [expr {$xc - $half}] $y1 [expr {$xc + $half}] $y2
-        port_label $net metal3 $xc $y1 $xc $y2
+        port_column $net [dict get $columns $net] [dict get $spans $net]
     }
 
-    # body ring, or tap strips under and over the pair
+    # body, with the strips between rows reaching the ring's inner edge, where they join it
     lassign [bbox] x1 y1 x2 y2
-    set margin $rules::ring_margin
-    set tap [dict get {n p p n} $device]
-    # strips between rows reach the ring's inner edge, where they join it
-    set reach [expr {$ring eq "0" ? 0.0 : $margin}]
+    set reach [expr {$ring eq "0" ? 0.0 : $rules::ring_margin}]
     foreach strip $strips {
-        tap_strip $tap [expr {$x1 - $reach}] $strip [expr {$x2 + $reach}] [expr {$strip + $rules::tap_w_min}]
+        tap_strip [dict get {n p p n} $device] [expr {$x1 - $reach}] $strip [expr {$x2 + $reach}] \
+            [expr {$strip + $rules::tap_w_min}]
     }
-    switch -- $ring {
-        1 {
-            guard_around [dict get {n ptap p ntap} $device] [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
-                [expr {$x2 + $margin}] [expr {$y2 + $margin}] $rules::tap_w_min B
-        }
-        dnw {
-            guard_around dnw [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
-                [expr {$x2 + $margin}] [expr {$y2 + $margin}] $rules::tap_w_min {NW B}
-        }
-        0 {
-            # a strip on each side keeps every diffusion of a wide row within latch-up reach of a tap
-            set top [expr {$y1 - $margin}]
-            set bottom [expr {$top - $rules::tap_w_min}]
-            tap_strip $tap $x1 $bottom $x2 $top
-            port_label B metal1 $x1 $bottom $x2 $top
-            set low [expr {$y2 + $margin}]
-            set high [expr {$low + $rules::tap_w_min}]
-            tap_strip $tap $x1 $low $x2 $high
-            if {$device eq "p"} {
-                set e $rules::nwell_over_mv
-                rect nwell [expr {$x1 - $e}] [expr {$bottom - $e}] [expr {$x2 + $e}] [expr {$high + $e}]
-            }
-        }
-    }
+    body_around $device $ring $x1 $y1 $x2 $y2
 }
 
 proc lathecells::diffpair_netlist {parameters cell} {

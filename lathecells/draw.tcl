@@ -113,6 +113,46 @@ proc lathecells::tap_strip {tap x1 y1 x2 y2 {inset {}}} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# metal3 port column at x over the levels ys, labelled with the net
+proc lathecells::port_column {net x ys} {
+    set half [expr {$rules::column_w / 2.0}]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - $rules::column_reach}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + $rules::column_reach}]
+    rect metal3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    port_label $net metal3 $x $y1 $x $y2
+}
+
+# body of the devices in the box: a ring of their tap (1), a deep n-well ring (dnw),
+# or a tap strip under and over the box (0), labelled B
+proc lathecells::body_around {device ring x1 y1 x2 y2} {
+    set margin $rules::ring_margin
+    switch -- $ring {
+        1 {
+            guard_around [dict get {n ptap p ntap} $device] [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+                [expr {$x2 + $margin}] [expr {$y2 + $margin}] $rules::tap_w_min B
+        }
+        dnw {
+            guard_around dnw [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+                [expr {$x2 + $margin}] [expr {$y2 + $margin}] $rules::tap_w_min {NW B}
+        }
+        0 {
+            # a strip on each side keeps every diffusion of a wide row within latch-up reach of a tap
+            set tap [dict get {n p p n} $device]
+            set top [expr {$y1 - $margin}]
+            set bottom [expr {$top - $rules::tap_w_min}]
+            tap_strip $tap $x1 $bottom $x2 $top
+            port_label B metal1 $x1 $bottom $x2 $top
+            set low [expr {$y2 + $margin}]
+            set high [expr {$low + $rules::tap_w_min}]
+            tap_strip $tap $x1 $low $x2 $high
+            if {$device eq "p"} {
+                set e $rules::nwell_over_mv
+                rect nwell [expr {$x1 - $e}] [expr {$bottom - $e}] [expr {$x2 + $e}] [expr {$high + $e}]
+            }
+        }
+    }
+}
+
 # parameters of Magic's dialog under the names of the primitive, from pairs of names
 proc lathecells::convert_keys {parameters names} {
     set result [dict create]

@@ -273,39 +273,20 @@ proc lathecells::mirror_draw {parameters} {
         rect metal2 [expr {-$rules::m_over_via1_dir}] [expr {$y - $strip}] [dict get $columns $net] [expr {$y + $strip}]
         stack_to_m3 m2 [dict get $columns $net] $y
     }
-    set half [expr {$rules::column_w / 2.0}]
-    dict for {net xc} $columns {
+    dict for {net x} $columns {
         set ys [list [dict get $levels $net]]
         if {$net eq "IN"} {
             lappend ys [dict get $levels IN_GATE]
         }
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $rules::column_reach}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $rules::column_reach}]
-        rect metal3 [expr {$xc - $half}] $y1 [expr {$xc + $half}] $y2
-        port_label $net metal3 $xc $y1 $xc $y2
+        port_column $net $x $ys
     }
 
-    # tap strip between the rows, and a body ring or strips under and over the rows
+    # tap strip between the rows, reaching the ring's inner edge, and the body
     lassign [bbox] x1 y1 x2 y2
-    set margin $rules::ring_margin
-    set tap [dict get {n p p n} $device]
     set y [dict get $levels STRIP]
-    set wide [expr {$ring ? $margin : 0.0}]
-    tap_strip $tap [expr {$x1 - $wide}] $y [expr {$x2 + $wide}] [expr {$y + $rules::tap_w_min}]
-    if {$ring} {
-        guard_around [dict get {n ptap p ntap} $device] [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
-            [expr {$x2 + $margin}] [expr {$y2 + $margin}] $rules::tap_w_min B
-    } else {
-        set under [expr {$y1 - $margin - $rules::tap_w_min}]
-        tap_strip $tap $x1 $under $x2 [expr {$y1 - $margin}]
-        port_label B metal1 $x1 $under $x2 [expr {$y1 - $margin}]
-        set over [expr {$y2 + $margin + $rules::tap_w_min}]
-        tap_strip $tap $x1 [expr {$y2 + $margin}] $x2 $over
-        if {$device eq "p"} {
-            set e $rules::nwell_over_mv
-            rect nwell [expr {$x1 - $e}] [expr {$under - $e}] [expr {$x2 + $e}] [expr {$over + $e}]
-        }
-    }
+    set reach [expr {$ring ? $rules::ring_margin : 0.0}]
+    tap_strip [dict get {n p p n} $device] [expr {$x1 - $reach}] $y [expr {$x2 + $reach}] [expr {$y + $rules::tap_w_min}]
+    body_around $device $ring $x1 $y1 $x2 $y2
 }
 
 proc lathecells::mirror_netlist {parameters cell} {
