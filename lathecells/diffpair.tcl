@@ -140,21 +140,10 @@ proc lathecells::diffpair_row {parameters line base columns} {
         }
     }
 
-    # one gate contact for each run of neighbouring fingers on one level
-    # Neighbours with contacts of their own leave NPC gaps that Magic can write between 0.26 um
-    # and 0.27 um (npc.2), so their poly is joined at the contact and the contact spans the run.
+    # one gate contact for each run of neighbouring fingers on one level, dummies tied to S
     foreach run $runs {
         lassign $run kind x1 x2
-        set y [dict get $levels [dict get {A GA B GB D S} $kind]]
-        set edge [expr {$half + $rules::poly_over_polyc}]
-        rect poly $x1 [expr {$y - $edge}] $x2 [expr {$y + $edge}]
-        set c1 [expr {$x1 + $rules::poly_over_polyc_dir}]
-        set c2 [expr {$x2 - $rules::poly_over_polyc_dir}]
-        rect polycont $c1 [expr {$y - $half}] $c2 [expr {$y + $half}]
-        if {$kind eq "D"} {
-            rect locali $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-            rect mcon $c1 [expr {$y - $half}] $c2 [expr {$y + $half}]
-        }
+        gate_bar $x1 $x2 [dict get $levels [dict get {A GA B GB D S} $kind]] [expr {$kind eq "D"}]
     }
 
     # gate strips on local interconnect

@@ -113,6 +113,22 @@ proc lathecells::tap_strip {tap x1 y1 x2 y2 {inset {}}} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# one poly bar with one contact and local interconnect along a run of gates, tied to the
+# metal1 above with tie set
+# Separate contacts on neighbouring gates can leave NPC gaps under 0.27 um (npc.2).
+proc lathecells::gate_bar {x1 x2 y {tie 0}} {
+    set half [expr {$rules::polyc_w / 2.0}]
+    set edge [expr {$half + $rules::poly_over_polyc}]
+    rect poly $x1 [expr {$y - $edge}] $x2 [expr {$y + $edge}]
+    set c1 [expr {$x1 + $rules::poly_over_polyc_dir}]
+    set c2 [expr {$x2 - $rules::poly_over_polyc_dir}]
+    rect polycont $c1 [expr {$y - $half}] $c2 [expr {$y + $half}]
+    rect locali $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    if {$tie} {
+        rect mcon $c1 [expr {$y - $half}] $c2 [expr {$y + $half}]
+    }
+}
+
 # metal3 port column at x over the levels ys, labelled with the net
 proc lathecells::port_column {net x ys} {
     set half [expr {$rules::column_w / 2.0}]

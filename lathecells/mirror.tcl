@@ -162,21 +162,6 @@ proc lathecells::mirror_gates {x base width length y} {
     }
 }
 
-# one poly bar with one contact along a run of gates
-# Separate contacts on neighbouring gates can leave NPC gaps under 0.27 um (npc.2).
-proc lathecells::gate_bar {x1 x2 y {tie 0}} {
-    set half [expr {$rules::polyc_w / 2.0}]
-    set edge [expr {$half + $rules::poly_over_polyc}]
-    rect poly $x1 [expr {$y - $edge}] $x2 [expr {$y + $edge}]
-    set c1 [expr {$x1 + $rules::poly_over_polyc_dir}]
-    set c2 [expr {$x2 - $rules::poly_over_polyc_dir}]
-    rect polycont $c1 [expr {$y - $half}] $c2 [expr {$y + $half}]
-    rect locali $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    if {$tie} {
-        rect mcon $c1 [expr {$y - $half}] $c2 [expr {$y + $half}]
-    }
-}
-
 proc lathecells::mirror_draw {parameters} {
     bbox_reset
     dict with parameters {}
