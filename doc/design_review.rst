@@ -7,7 +7,8 @@ specification row or run that covers each. R1 to R13 are described in Design
 review of the plan, Findings, and S1 to S5 in Design review of the plan,
 Review of the revision. C1 to C3 are the three cases of the second review.
 P1 to P4 are the findings of the review of the first step, which drew a
-random set of legal primitive parameters and read the project's files.
+random set of legal primitive parameters and read the project's files, and
+W1 is a finding of the work of the second step.
 
 The steps are those of the architecture, Order of work. The project is at
 step 2, so most of the covering tests of the blocks are not built yet. A
@@ -307,3 +308,17 @@ until the step that brings its test, in rows narrowed from its locked row
        NW.
      - The sweep cell ``dp_n_w2_l1_f2_r2_dnw`` in the drc, lvs and pex
        checks of ``signoff/primitives.toml``.
+   * - W1. Ratio of a MIM array of small units
+     - ``mimarray {w 1 l 1 counts {8 4 2 1 1} ring 1}`` reads 1.33 % on the
+       ratio of its two largest capacitors after extraction, against the
+       1 % that the specification holds for the representative array,
+       because the routing capacitance is not in proportion to the counts.
+       A pair of 1 um units in one column is off by 3.3 %.
+     - serious
+     - Not fixed. The representative array of 5 um units reads 0.14 % to
+       0.19 %, and units of 3 um and more hold 1 %. The reference page of
+       the primitives gives the error against the unit size, so that a
+       designer who needs 1 % picks units of 3 um or more.
+     - The test ``mimarray-small-1`` in ``tests/mimarray.test``, listed in
+       ``tests/known-misses.txt``, and the mim_ratio row on
+       ``mim_w5_l5_c8x4x2x1x1``.

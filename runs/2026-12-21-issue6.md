@@ -2,16 +2,18 @@
 
 These runs closed the second step of the order of work, the cascoded mirror, the MIM unit
 array and the res_xhigh_po ladder with the repairs of the review of the first step. Each was
-`bash .ci/run` in a fresh clone of commit 342371f with a copy of the shared folder beside
+`bash .ci/run` in a fresh clone of commit 732be9f with a copy of the shared folder beside
 it, with CI=true. The two runs ran one after the other.
 
 | run | cores | HOME | make test | make signoff | whole run |
 |---|---|---|---|---|---|
-| 1 | 8 | an empty folder | 85 s, 397 passed, 0 failed, 1 listed miss | 20 s | about 105 s |
-| 2 | 2 (taskset) | unset | 86 s, 397 passed, 0 failed, 1 listed miss | 34 s | about 150 s |
+| 1 | 8 | an empty folder | 87 s, 397 passed, 0 failed, 1 listed miss | 23 s | 111 s |
+| 2 | 2 (taskset) | unset | 91 s, 397 passed, 0 failed, 1 listed miss | 35 s | 127 s |
 
 The listed miss is the ratio of a MIM array of 1 um units, described in the reference page
-of the primitives under MIM unit array.
+of the primitives under MIM unit array. Two earlier runs of commit 342371f, before the
+drawing procedures that the pair and the mirror share were made one, gave the same verdicts,
+figures and areas.
 
 ## Verdicts
 
@@ -42,9 +44,9 @@ fail `dp_n_w0p42_l0p5_f2_r1`, and the mirror placement fault failed the cm_ratio
 
 | testbench | corners | time in run 1 | time in run 2 |
 |---|---|---|---|
-| `dp` (`benches/prim_dp.spice`) | 7 | 2.9 s in all | 4.2 s in all |
-| `cm` (`benches/prim_cm.spice`) | 7 | 5.6 s in all | 21.0 s in all, 0.3 s to 7.8 s a corner |
-| `mim` (`benches/prim_mim.spice`) | 7 | 1.6 s in all | 0.8 s in all |
+| `dp` (`benches/prim_dp.spice`) | 7 | 2.3 s in all | 3.0 s in all |
+| `cm` (`benches/prim_cm.spice`) | 7 | 6.4 s in all | 23.9 s in all, 0.3 s to 8.4 s a corner |
+| `mim` (`benches/prim_mim.spice`) | 7 | 1.0 s in all | 0.7 s in all |
 | `lad` (`benches/prim_lad.spice`) | 7 | 1.5 s in all | 0.8 s in all |
 
 ## Random draws outside CI
@@ -59,6 +61,9 @@ draws also ran pex.
 | `mirror` | 5501 | 16 | none | none |
 | `mimarray` | 1221, 77 | 16, 40 | none | none |
 | `ladder` | 2612, 7 | 16, 16 | none | none |
+
+Seeds 4402 and 5501 ran again on commit 732be9f, after the shared drawing procedures, and
+passed drc and lvs on every cell.
 
 The diffpair draws reached widths and lengths of 0.42 um and 20 um, 16 fingers a side, four
 dummies and all three ring kinds. The four parameter sets of the review of the first step
