@@ -48,6 +48,43 @@ proc place_primitive {folder primitive parameters} {
     return [list $status [file exists [file join $folder case.mag]]]
 }
 
+# one primitive placed as cell in folder and extracted by Magic with every capacitance, as SPICE
+# Magic leaves the substrate as a floating node VSUBS, which is ground in the returned netlist.
+proc extract_primitive {folder primitive cell parameters} {
+    file delete -force $folder
+    file mkdir $folder
+    set script [file join $folder extract.tcl]
+    set out [open $script w]
+    puts $out [list lappend auto_path $::helpers_root]
+    puts $out "package require lathecells"
+    puts $out [list set lathecells::outdir $folder]
+    puts $out "if {\[catch {"
+    puts $out "    [list lathecells::make $primitive $cell $parameters]"
+    puts $out "    [list cd $folder]"
+    puts $out "    [list load $cell -silent]"
+    puts $out "    extract all"
+    puts $out "    ext2spice lvs"
+    puts $out "    ext2spice cthresh 0"
+    puts $out "    [list ext2spice -o $cell.spice]"
+    puts $out "} message\]} {puts stderr \$message; exit 1}"
+    puts $out "exit 0"
+    close $out
+    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >& [file join $folder magic.out]
+    set path [file join $folder $cell.spice]
+    if {![file exists $path]} {
+        error "Magic wrote no netlist of $cell"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set grounded [file join $folder $cell.ground.spice]
+    set out [open $grounded w]
+    puts -nonewline $out [regsub -all {\mVSUBS\M} $text 0]
+    close $out
+    return $grounded
+}
+
 # tests of a primitive's check: each good change of base is placed, each bad one refused
 proc parameter_cases {work primitive base good bad} {
     set index 0

@@ -45,37 +45,6 @@ proc ladder_test::read_text {path} {
     return $text
 }
 
-# the bench cell placed and extracted by Magic, as SPICE in folder
-proc ladder_test::extract {folder} {
-    variable root
-    variable cell
-    variable measured
-    file delete -force $folder
-    file mkdir $folder
-    set script [file join $folder extract.tcl]
-    set out [open $script w]
-    puts $out [list lappend auto_path $root]
-    puts $out "package require lathecells"
-    puts $out [list set lathecells::outdir $folder]
-    puts $out "if {\[catch {"
-    puts $out [list lathecells::make ladder $cell $measured]
-    puts $out [list cd $folder]
-    puts $out [list load $cell]
-    puts $out "    extract all"
-    puts $out "    ext2spice lvs"
-    puts $out "    ext2spice -o [list [file join $folder $cell.spice]]"
-    puts $out "} message\]} {puts stderr \$message; exit 1}"
-    puts $out "exit 0"
-    close $out
-    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-    exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >& [file join $folder magic.out]
-    set path [file join $folder $cell.spice]
-    if {![file exists $path]} {
-        error "Magic wrote no netlist of $cell"
-    }
-    return $path
-}
-
 # ports and the sorted device words after the terminals, of the one subcircuit in text
 proc ladder_test::devices {text} {
     set ports {}
@@ -213,7 +182,8 @@ tcltest::test ladder-netlist-1.9 "a width written as 0.350 names the 0p35 subcir
 } -result sky130_fd_pr__res_xhigh_po_0p35
 
 # Magic's extraction of the bench cell, once for the tests below
-set ladder_test::extracted [ladder_test::extract [file join $ladder_test::work extracted]]
+set ladder_test::extracted [extract_primitive [file join $ladder_test::work extracted] ladder \
+    $ladder_test::cell $ladder_test::measured]
 
 tcltest::test ladder-extract-1.1 "Magic's extraction has the writer's ports, devices and sizes" -body {
     set written [lathecells::ladder_netlist [ladder_test::parameters $ladder_test::measured] $ladder_test::cell]

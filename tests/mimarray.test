@@ -293,35 +293,7 @@ proc mimarray_test::kit_value {name} {
 proc mimarray_test::extracted {{parameters {w 5 l 5 counts {8 4 2 1 1} ring 1}} {name extract}} {
     variable work
     variable cell
-    set folder [file join $work $name]
-    file mkdir $folder
-    set script [file join $folder extract.tcl]
-    set out [open $script w]
-    puts $out [list lappend auto_path $mimarray_test::root]
-    puts $out "package require lathecells"
-    puts $out [list set lathecells::outdir $folder]
-    puts $out "if {\[catch {"
-    puts $out "    lathecells::make mimarray $cell [list $parameters]"
-    puts $out "    cd [list $folder]"
-    puts $out "    load $cell -silent"
-    puts $out "    extract all"
-    puts $out "    ext2spice lvs"
-    puts $out "    ext2spice cthresh 0"
-    puts $out "    ext2spice -o $cell.spice"
-    puts $out "} message\]} {puts stderr \$message; exit 1}"
-    puts $out "exit 0"
-    close $out
-    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-    exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >& [file join $folder magic.out]
-    set in [open [file join $folder $cell.spice]]
-    set text [read $in]
-    close $in
-    # Magic leaves the substrate as a floating node, which is ground here
-    set path [file join $folder $cell.ground.spice]
-    set out [open $path w]
-    puts -nonewline $out [regsub -all {\mVSUBS\M} $text 0]
-    close $out
-    return $path
+    extract_primitive [file join $work $name] mimarray $cell $parameters
 }
 
 tcltest::test mimarray-hand-1 "the largest capacitor after extraction agrees with the kit within 10 %" -body {
