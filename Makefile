@@ -1,3 +1,7 @@
+# the one default of the PDK's folder; every script reads it from the environment
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY = $(wildcard lathecells/*.tcl)
 SCHEMATICS = $(wildcard schematic/*.sch schematic/*.sym) schematic/xschemrc
@@ -6,7 +10,7 @@ XSCHEM = xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1' --tcl 
 CONFIGS = primitives ota por
 SIGNOFF_RUNS = $(CONFIGS:%=build/signoff-%.out)
 
-.PHONY: all layout netlists test signoff check-centroid check-rings check-gmid check-noise tables sizes clean
+.PHONY: all layout netlists test signoff print-pdk-root check-centroid check-rings check-gmid check-noise tables sizes clean
 
 all: layout netlists signoff
 
@@ -73,3 +77,6 @@ signoff: layout netlists
 
 clean:
 	rm -rf build
+
+print-pdk-root:
+	@echo $(PDK_ROOT)

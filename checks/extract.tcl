@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 # Magic's .ext of one cell, extracted into folder
 proc extract_cell {path folder} {
     if {![file readable $path]} {
@@ -5,7 +7,7 @@ proc extract_cell {path folder} {
     }
     file delete -force $folder
     file mkdir $folder
-    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set rc [spice::pdk_root]/sky130A/libs.tech/magic/sky130A.magicrc
     set script [file join $folder extract.tcl]
     set out [open $script w]
     puts $out "if {\[catch {"

@@ -1,9 +1,16 @@
 namespace eval spice {}
 
+# the PDK's folder, which the Makefile sets
+proc spice::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set; run through make, which sets it"
+    }
+    return $::env(PDK_ROOT)
+}
+
 # the combined model library of the PDK
 proc spice::models {} {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    return [file join $pdk sky130A libs.tech combined sky130.lib.spice]
+    return [file join [spice::pdk_root] sky130A libs.tech combined sky130.lib.spice]
 }
 
 # ngspice in batch mode on one deck in its own folder; its output

@@ -35,8 +35,10 @@ proc gmid::number {value} {
 }
 
 proc gmid::models {} {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    return [file join $pdk sky130A libs.tech combined sky130.lib.spice]
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set; run through make, which sets it"
+    }
+    return [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 }
 
 proc gmid::slice_name {device process temp l} {

@@ -15,7 +15,7 @@ proc faults_test::patched_copy {patch} {
         file copy [file join $root $folder] $copy
     }
     exec patch -p1 -d $copy -i [file join $root $patch]
-    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set rc [pdk_root]/sky130A/libs.tech/magic/sky130A.magicrc
     set here [pwd]
     cd $copy
     try {

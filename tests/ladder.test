@@ -62,7 +62,7 @@ proc ladder_test::devices {text} {
 
 # resistance of one unit from the kit's sheet resistance, squares and head resistance at tt
 proc ladder_test::hand_unit {w l} {
-    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    set folder [file join [pdk_root] sky130A libs.tech combined continuous]
     set nominal [read_text [file join $folder parameters_res_nom.spice]]
     set model [read_text [file join $folder models_resistors.spice]]
     regexp {sw_sky130_fd_pr__res_xhigh_po_rs = \{([0-9.]+)\+} $nominal -> sheet
@@ -126,7 +126,7 @@ tcltest::test ladder-gencell "magic::gencell places the ladder with its paramete
     puts $out "puts \"placed: \[cellname list property \$child gencell\] \[dict get \$parameters taps\]\""
     puts $out "exit 0"
     close $out
-    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set rc [pdk_root]/sky130A/libs.tech/magic/sky130A.magicrc
     set text [exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
     regexp -inline -line {^placed: .*$} $text
 } -result {{placed: ladder 2 4}}

@@ -74,7 +74,7 @@ tcltest::test mimarray-gencell-1 "magic::gencell places the array with its param
     puts $out "puts \"placed: \[cellname list property \$child gencell\] \[dict get \[cellname list property \$child parameters\] counts\]\""
     puts $out "exit 0"
     close $out
-    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set rc [pdk_root]/sky130A/libs.tech/magic/sky130A.magicrc
     set text [exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
     regexp -inline -line {^placed: .*$} $text
 } -result {{placed: mimarray 2 1 1}}
@@ -278,7 +278,7 @@ tcltest::test mimarray-bench-3.2 "a figure with trailing text is refused" -body 
 # hand comparison: the largest capacitor of the measured cell, drawn and extracted by Magic,
 # against the area capacitance of the kit's model with its width correction
 proc mimarray_test::kit_value {name} {
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_nom.spice]
+    set path [file join [pdk_root] sky130A libs.tech combined continuous parameters_cap_nom.spice]
     set in [open $path]
     set text [read $in]
     close $in

@@ -73,4 +73,14 @@ tcltest::test noise_formula-4.5 {a netlist without the block fails} -body {
     lindex [noise_formula_test::run --netlist $path] 0
 } -result 1
 
+tcltest::test noise_formula-4.1 {without PDK_ROOT the check fails and names it} -body {
+    set saved [array get ::env PDK_ROOT]
+    unset -nocomplain ::env(PDK_ROOT)
+    try {
+        noise_formula_test::run --corner tt
+    } finally {
+        array set ::env $saved
+    }
+} -result {1 {FAIL noise formula: PDK_ROOT is not set; run through make, which sets it}}
+
 tcltest::cleanupTests

@@ -78,7 +78,7 @@ tcltest::test gencell-places "magic::gencell places each primitive with its para
     puts $out "}"
     puts $out "exit 0"
     close $out
-    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set rc [pdk_root]/sky130A/libs.tech/magic/sky130A.magicrc
     set text [exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
     lsort [regexp -all -inline -line {^placed: .*$} $text]
 } -result {{placed: diffpair p} {placed: guardring dnw} {placed: mirror p}}
