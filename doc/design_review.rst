@@ -4,19 +4,23 @@ Design review
 This table lists the findings of the design reviews of the plan with the
 failing case, the fix that the plan now makes and the test, locked
 specification row or run that covers each. R1 to R13 are described in Design
-review of the plan, Findings, and S1 to S5 in Design review of the plan,
-Review of the revision. C1 to C3 are the three cases of the second review.
-P1 to P4 are the findings of the review of the first step, which drew a
-random set of legal primitive parameters and read the project's files, and
-W1 is a finding of the work of the second step. W2 to W5 are findings of the
-work of the third step, the gm/ID tables and the OTA sizing study, and W6 to
-W9 of the fourth, the OTA schematic and its ac and noise testbenches.
+review of the plan, Findings, S1 to S5 in Design review of the plan, Review of
+the revision, and B1, T1 and T2 in Design review of the plan, Review of the
+third revision. C1 to C3 are the three cases of the second review. P1 to P4
+are the findings of the review of the first step, which drew a random set of
+legal primitive parameters and read the project's files, and W1 is a finding
+of the work of the second step. W2 to W5 are findings of the work of the
+third step, the gm/ID tables and the OTA sizing study, W6 to W9 of the
+fourth, the OTA schematic and its ac and noise testbenches, and W10 and W11
+of the first part of the fifth, the slew and quiescent testbenches.
 
-The steps are those of the architecture, Order of work. The project is at
-step 4, so most of the covering tests of the blocks are not built yet. A
-part that is not built yet stays on the pending list in ``signoff/pending``
-until the step that brings its test, in rows narrowed from its locked row
-(for example one ``ota:spec`` row for each OTA row of the specification).
+The steps are those of the architecture, Order of work. The project is in
+step 5, so the covering tests of the layouts and of the POR are not built
+yet. A part that is not built yet stays on the pending list in
+``signoff/pending`` until the step that brings its test, in rows narrowed
+from its locked row (for example one ``ota:spec`` row for each OTA row of
+the specification, and an ``ota:spec:ROW/schematic`` row where the
+schematic misses the row).
 
 .. list-table::
    :header-rows: 1
@@ -258,12 +262,17 @@ until the step that brings its test, in rows narrowed from its locked row
        near zero.
      - serious
      - The quiescent testbench adds a slow differential feedback that holds
-       OUTP equal to OUTN while the input common mode stays at VCM, and it
+       OUTP near OUTN while the input common mode stays at VCM, and it
        checks that the differential output is near zero before it prints
        its figures.
-     - Not built yet. Step 5 brings the quiescent testbench with the vocm,
-       vocm_mc and iq rows. The OTA stays in ``signoff/pending`` under
-       its ``ota:spec`` rows until then.
+     - ``benches/ota_quiescent.spice`` feeds a tenth of the differential
+       output back to the inputs around VCM and prints no figure when the
+       outputs of the settled window are more than 0.2 V apart. The tests
+       ``bench_clocked-quiescent-clamped-*`` hold a model whose outputs sit
+       2 V apart to no figure, and ``bench_clocked-quiescent-limit-7`` and
+       ``-8`` hold 0.198 V to a figure and 0.202 V to none. The vocm_mc row
+       is met on the schematic in all 30 samples at tt (45.0 mV in the
+       worst).
    * - C2. RESET released during a brown-out
      - A reference that sags on the 1 µs edge could release RESET in the
        middle of the 20 µs dip to 2.2 V and assert it again while tdet_us,
@@ -287,7 +296,10 @@ until the step that brings its test, in rows narrowed from its locked row
        each figure, and the tests ``bench_ota-*`` check the choice on a
        model whose BOOST-low loop is worse and one whose BOOST-high loop is
        worse. The schematic showed a difference of 3.5 % in GBW between the
-       modes before W9 was fixed. Step 5 brings the quiescent testbench.
+       modes before W9 was fixed. The slew and quiescent testbenches run
+       both modes too, and the tests ``bench_clocked-*`` check the choice
+       of the slower edge, the larger current and the larger common-mode
+       error with models whose worse value lies in either mode.
    * - P1. NPC spacing at the gate contacts of a pair
      - ``diffpair {device p w 14 l 12.245 fingers 14 rows 2 dummies 1 ring
        1}`` failed the KLayout rule npc.2 in 12 places. Neighbouring
@@ -451,3 +463,83 @@ until the step that brings its test, in rows narrowed from its locked row
      - The gbw row on the schematic. At ss_hot the modes now differ by
        2.5 %, and BOOST high, whose coupling capacitors load the inputs
        through the tail gates, is the lower.
+   * - B1. The booster does not boost
+     - In unity feedback by series sources, with a 1 V differential step
+       and 2 pF between the outputs, the schematic of 22 December 2026
+       slewed at 5.56 V/µs at ss_hot against 5.33 V/µs with the static
+       tail, a boost of 1.04, against the rows' 10 V/µs and 2. The coupled
+       tail gates follow the input common mode, which in feedback carries
+       the output common mode, and the NMOS sources cannot take the extra
+       tail current, so the output common mode rose by up to 351 mV.
+     - serious
+     - Not fixed yet. The architecture names both causes and the
+       candidates for the booster, and the next issue redesigns it. The
+       slew testbench prints the largest excursion of the output common
+       mode beside the rates.
+     - ``benches/ota_slew.spice`` with the slew, boost and slew_mc_ss_hot
+       rows and its ``cm_dev_mv`` figure. The rows are missed on the
+       schematic (5.56 V/µs at ss_hot, a boost of 1.02 at ff_hot, 4.60 V/µs
+       in the worst sample at ss_hot) and stand in ``signoff/pending`` as
+       ``ota:spec:ROW/schematic`` rows with their figures. The tests
+       ``bench_clocked-slew-*`` hold the testbench to models whose rates
+       are set by hand, with the slower edge rising or falling and the
+       faster mode high or low, and a closed loop that reaches 79 % of the
+       step to no rate.
+   * - T1. Mismatch only where the margin is wide
+     - The mismatch rows ran at tt, where gbw has 35 % of margin. At ss_hot
+       the 30 fixed samples read 5.28 MHz in the worst and 2 under 6 MHz,
+       and at ff_hot the supply current of one sample reads 29.97 µA
+       against 30 µA, because the tail mirror copies a single unit.
+     - serious
+     - The locked specification holds gbw_mc_ss_hot, slew_mc_ss_hot and
+       iq_mc_ff_hot, each over 30 samples at its binding corner. The next
+       issue reworks the tail's reference.
+     - The three rows in ``signoff/ota.toml``, read on the schematic:
+       gbw_mc_ss_hot and slew_mc_ss_hot are missed and pending with their
+       figures, and iq_mc_ff_hot is met with 0.1 % to spare.
+   * - T2. The early quiescent mean
+     - After PD falls the output common mode reaches VCM long before the
+       supply current settles (14 µA of 26.1 µA at tt when the common mode
+       was within 50 mV), so a mean taken once the common mode has settled
+       would read about 20 µA and let a block over 30 µA pass.
+     - serious
+     - The quiescent testbench takes 10-period means from PD falling and
+       reads the first window whose current agrees with the window before
+       within 0.5 % and whose common mode agrees within 1 mV. A run that
+       has not settled within 10 windows prints no figure.
+     - The tests ``bench_clocked-quiescent-slow_current`` and
+       ``-early-mean`` read 25.96 µA from a model whose current rises with
+       a time constant of 5 µs, where the second window would read
+       20.19 µA. ``bench_clocked-quiescent-limit-1`` to ``-6`` put a step
+       just inside and just past each limit of the rule and the count of
+       windows, and ``bench_clocked-quiescent-op`` holds the figure of the
+       schematic at tt to the branch currents of an operating point within
+       2 % (26.12 µA against 25.70 µA).
+   * - W10. Tolerance of the clocked transients
+     - At ngspice's default reltol of 1e-3 the quiescent testbench read the
+       output common mode of sample 15 at ff_hot at 14 mV to 23 mV,
+       depending on the largest time step, against 44.6 mV at reltol 1e-5
+       and 1e-6, and it read 21 mV at ff_cold, where the converged figure
+       of 51.6 mV misses the vocm row. The charge that the CMFB capacitors
+       of 50 fF move each period lies near the default charge tolerance of
+       1e-14 C.
+     - serious
+     - The quiescent testbench runs at reltol 1e-5. It pauses at the end of
+       each window and stops once settled, so a run at 1e-5 takes 19 s
+       where the full count of windows took 54 s. The slew figures moved
+       by less than 0.01 % between the default and 1e-5, and the slew
+       testbench runs at 1e-4.
+     - The convergence table in Clocked testbench runs, 22 December 2026,
+       and the vocm row.
+   * - W11. Output common-mode error at the fast corners
+     - With the clocks running, the output common mode of the schematic
+       sits 51.6 mV above VCM at ff_cold and 49.9 mV at ff_hot, against
+       12.7 mV at ss_cold, and at tt it rises from 17.3 mV at 3.0 V to
+       38.3 mV at 3.6 V. The vocm row is missed at ff_cold.
+     - serious
+     - Not fixed yet. The error follows the supply, as charge injection by
+       the CMFB switches, whose clocks swing the supply, would make it, but
+       the cause is not traced yet.
+     - The vocm row, pending as ``ota:spec:vocm/schematic`` with its
+       figures.
+

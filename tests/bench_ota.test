@@ -28,48 +28,13 @@ proc bench_ota::inside {target value {fraction 0.02}} {
     return [within_tolerance [band $target $fraction] $value]
 }
 
-# the deck wrapped as signoff places it
-# A model without kit devices drops the kit library, whose loading takes about 2 s a run.
-proc bench_ota::wrap {deck cell} {
-    set text [bench_wrap $deck $cell tt 3.3 27]
-    set handle [open $cell]
-    set kit [string match *sky130_fd_pr__* [read $handle]]
-    close $handle
-    if {!$kit} {
-        set text [regsub -line {^\.lib .*$} $text ""]
-    }
-    return $text
-}
-
-# ngspice on a deck in its own folder under build/tests, its output unchecked
-proc bench_ota::ngspice {name text} {
-    variable work
-    set folder [file join $work $name]
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open [file join $folder deck.spice] w]
-    puts $handle $text
-    close $handle
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b deck.spice 2>@1} output options]
-    } finally {
-        cd $here
-    }
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-        error "ngspice did not run: $output"
-    }
-    return [list $folder $output]
-}
-
 # output of the ac testbench, or of a variant of it, on a model, run once
 proc bench_ota::ac_output {deck cell} {
     variable runs
     set key [list ac $deck $cell]
     if {![info exists runs($key)]} {
-        set runs($key) [lindex [ngspice [file rootname [file tail $deck]]-[file rootname [file tail $cell]] \
-            [wrap $deck $cell]] 1]
+        set runs($key) [lindex [bench_run [file join $bench_ota::work [file rootname [file tail $deck]]-[file rootname [file tail $cell]]] \
+            [bench_model_deck $deck $cell]] 1]
     }
     return $runs($key)
 }
@@ -107,7 +72,7 @@ proc bench_ota::noise_output {cell} {
     variable runs
     set key [list noise $cell]
     if {![info exists runs($key)]} {
-        lassign [ngspice noise-[file rootname [file tail $cell]] [wrap $noise $cell]] folder output
+        lassign [bench_run [file join $bench_ota::work noise-[file rootname [file tail $cell]]] [bench_model_deck $noise $cell]] folder output
         bench_check_log $output
         lassign [post $folder] code result
         if {$code} {
@@ -261,11 +226,11 @@ foreach {index variant count} {5 ac_two_pi.spice 2 6 ac_injection_at_output.spic
 
 proc bench_ota::common_mode {cell} {
     variable ac
-    set text [wrap $ac $cell]
+    set text [bench_model_deck $ac $cell]
     set control [join {.control "set num_threads=1" op "let error_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))"
         {echo "error_mv = $&error_mv"} .endc} \n]
     set text [string replace $text [string first .control $text] [expr {[string first .endc $text] + 4}] $control]
-    set output [lindex [ngspice common-[file rootname [file tail $cell]] $text] 1]
+    set output [lindex [bench_run [file join $bench_ota::work common-[file rootname [file tail $cell]]] $text] 1]
     bench_check_log $output
     return [bench_figure $output error_mv]
 }

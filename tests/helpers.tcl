@@ -40,7 +40,7 @@ proc run_magic {folder name body} {
     puts $out $body
     puts $out "exit 0"
     close $out
-    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set rc [pdk_root]/sky130A/libs.tech/magic/sky130A.magicrc
     return [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >& [file join $folder magic.out]}]
 }
 
@@ -99,10 +99,17 @@ proc parameter_cases {work primitive base good bad} {
     }
 }
 
+# the PDK's folder, which the Makefile sets
+proc pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set; run the tests through make, which sets it"
+    }
+    return $::env(PDK_ROOT)
+}
+
 # the testbench deck with the models, corner and cell netlist after its title line, as signoff places them
 proc bench_wrap {deck cell process vdd temp} {
-    set models [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
-        sky130A libs.tech combined sky130.lib.spice]
+    set models [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice]
     set handle [open $deck]
     set lines [split [read $handle] \n]
     close $handle
@@ -113,11 +120,52 @@ proc bench_wrap {deck cell process vdd temp} {
     return [join [concat [lrange $lines 0 0] $header [lrange $lines 1 end]] \n]
 }
 
+# a testbench deck on a behavioural model at tt, 3.3 V and 27 C, as signoff places it
+# A model without kit devices drops the kit library, whose loading takes about 2 s a run.
+proc bench_model_deck {deck cell} {
+    set text [bench_wrap $deck $cell tt 3.3 27]
+    set handle [open $cell]
+    set kit [string match *sky130_fd_pr__* [read $handle]]
+    close $handle
+    if {!$kit} {
+        set text [regsub -line {^\.lib .*$} $text ""]
+    }
+    return $text
+}
+
+# ngspice on a deck in a fresh folder, and the folder with the output, unchecked
+proc bench_run {folder text} {
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder deck.spice] w]
+    puts $handle $text
+    close $handle
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b deck.spice 2>@1} output options]
+    } finally {
+        cd $here
+    }
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        error "ngspice did not run: $output"
+    }
+    return [list $folder $output]
+}
+
+# An interruption right after a pause that the deck asked for with 'stop when' is no error.
 proc bench_check_log {output} {
+    set previous ""
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error\y|simulation\(s\) aborted|simulation interrupted} $line]} {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set paused [string match "*pause requested*" $previous]
+        if {[regexp -nocase {^\s*error\y|simulation\(s\) aborted} $line]
+                || ([regexp -nocase {simulation interrupted} $line] && !$paused)} {
             error "ngspice reported an error: [string trim $line]"
         }
+        set previous $line
     }
 }
 

@@ -18,11 +18,13 @@ device and stays open with a `tool:` row.
 The OTA is sized from gm/ID tables of both 5 V devices (`sizing/tables/`, written by
 `make tables`) by `sizing/size_ota.tcl` (`make sizes`), which writes `sizing/ota_sizes.tsv`.
 Its schematic is drawn in xschem under `schematic/`, and `make netlist/ota_classab.spice`
-writes the netlist that `signoff run signoff/ota.toml` simulates with the ac and noise
-testbenches under `benches/`. The OTA sizing page in `doc/` gives the tables, the study of both
-candidate topologies, the design and the predicted figures beside those of the schematic. The
-OTA has no layout yet and the POR is not built yet, and every part of the plan that is not
-built yet is listed in `signoff/pending`.
+writes the netlist that `signoff run signoff/ota.toml` simulates with the testbenches under
+`benches/`: ac and noise with the clocks held, slew in unity feedback with a 1 V differential
+step, and quiescent with the CMFB clocks running after 2 µs of power-down. Each runs with BOOST
+high and low and prints the worse figure. The OTA sizing page in `doc/` gives the tables, the
+study of both candidate topologies, the design and the predicted figures beside those of the
+schematic. The OTA has no layout yet and the POR is not built yet. Every part of the plan that is
+not built yet, and every row that the schematic misses, is listed in `signoff/pending`.
 
 ## Tools
 
@@ -38,7 +40,9 @@ built yet is listed in `signoff/pending`.
 | `signoff` | 1.6c | the project's sign-off |
 
 xschem 3.4.7, ngspice 45 and KLayout 0.30.8 are the series that the plan names. The PDK is
-sky130A under `PDK_ROOT` (`/opt/pdk` by default).
+sky130A under `PDK_ROOT`, which the Makefile sets to `/opt/pdk` unless the environment gives
+another folder. The scripts read it from the environment and stop with a message where it is
+unset, so they are run through `make`.
 
 `signoff` is the sign-off of this project. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -55,4 +59,6 @@ make test
 `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/por.toml`.
 `make test` runs the tcltest suites under `tests/` and ends with the line `N passed, N failed`.
 `make check-gmid` runs the cross-check and the column checks of the gm/ID tables, and
-`make check-noise` the noise formula check of the OTA schematic.
+`make check-noise` the noise formula check of the OTA schematic. `.ci/run` installs what is
+missing, runs `make test` and `make signoff`, and prints `signoff/pending`, the stretch rows that
+signoff reports as missed or not measured, and `tests/known-misses.txt`.
