@@ -11,7 +11,8 @@ quiescent supply current and output common mode of ota_classab with the CMFB clo
 
 * The charge that the CMFB moves each period must be integrated closely. At the default reltol of
 * 1e-3 the output common mode of one sample at ff_hot read 14 mV to 23 mV, depending on the time
-* step, against 44.6 mV at 1e-5 and 1e-6; 1e-4 reads 46.3 mV.
+* step, against 44.6 mV at 1e-5 and 1e-6, and 1e-4 read 46.3 mV (Clocked testbench runs,
+* 22 December 2026).
 .options reltol=1e-5
 
 .csparam tclk={tclk}

@@ -470,7 +470,8 @@ schematic misses the row).
        tail, a boost of 1.04, against the rows' 10 V/µs and 2. The coupled
        tail gates follow the input common mode, which in feedback carries
        the output common mode, and the NMOS sources cannot take the extra
-       tail current, so the output common mode rose by up to 351 mV.
+       tail current, so the output common mode left VCM by 351 mV at
+       ss_hot and by 690 mV at ff_hot.
      - serious
      - Not fixed yet. The architecture names both causes and the
        candidates for the booster, and the next issue redesigns it. The
@@ -539,7 +540,10 @@ schematic misses the row).
      - serious
      - Not fixed yet. The error follows the supply, as charge injection by
        the CMFB switches, whose clocks swing the supply, would make it, but
-       the cause is not traced yet.
+       CMFB capacitors four times larger moved it only from 51.6 mV to
+       37.7 mV at ff_cold and from 27.2 mV to 21.8 mV at tt, and an
+       operating point with the clocks held puts vctrl 7 mV above VREF at
+       tt. The cause is not traced yet.
      - The vocm row, pending as ``ota:spec:vocm/schematic`` with its
        figures.
 

@@ -219,8 +219,8 @@ middle of the range that the headroom leaves at every corner.
 
 The gates of the sizing are the gbw, gain, pm, noise and iq rows and the headroom. The slew
 and boost rows are predicted and written to `sizing/ota_sizes.tsv`, but they do not gate the
-sizes, because a transient of the schematic read a boost of 1.05 where the model reads 1.30
-(design review, W8). Their testbench comes with the next step.
+sizes, because the slew testbench reads a boost of 1.04 at ss_hot where the model reads 1.30
+(design review, W8 and B1).
 
 Some values were set on the schematic, where the tables cannot give them, and the script
 carries them so that `sizing/ota_sizes.tsv` stays the one source of the sizes. They are the
@@ -304,11 +304,13 @@ and gm/ID at tt of every device, the booster and CMFB capacitors and resistors, 
 predicted figures with the corner where each binds. The quiescent tail is 24 µA at tt, each
 input device carries 11.75 µA, and VCM is 1.20 V.
 
-The simulated figures are those of `signoff run signoff/ota.toml` on the schematic netlist,
-the ac and noise testbenches at every corner and the ac testbench over 30 mismatch samples at
-tt, each the worse of BOOST high and BOOST low. The supply current is that of an operating
-point of the schematic with the clocks held, because the quiescent testbench comes with the
-next step, and the slew that of a transient described in the run record.
+The simulated figures are those of `signoff run signoff/ota.toml` on the schematic netlist
+in the CI run recorded in Clocked testbench runs, 22 December 2026: the ac, noise, slew and
+quiescent testbenches at every corner, the ac testbench over 30 mismatch samples at tt and at
+ss_hot, the slew testbench over 30 at ss_hot and the quiescent testbench over 30 at tt and at
+ff_hot, each figure the worse of BOOST high and BOOST low. The quiescent current is read with
+the CMFB clocks running, and it is 0.6 µA above the 26.31 µA of an operating point with the
+clocks held at ff_hot, mostly the current of the clock gates.
 
 | row | predicted | corner | simulated | corner | difference |
 |---|---|---|---|---|---|
@@ -316,12 +318,18 @@ next step, and the slew that of a transient described in the run record.
 | gbw | 6.77 MHz | ss_hot | 6.37 MHz | ss_hot | −6.0 % |
 | pm | 80.8° | ss_cold, 1 pF | 82.0° | ss_cold, 1 pF | +1.5 % |
 | noise | 18.7 nV/√Hz | ff_hot | 17.9 nV/√Hz | ss_hot | −4.4 % |
-| iq | 26.31 µA | ff_hot | 26.31 µA | ff_hot, operating point | 0.0 % |
-| slew | 6.92 V/µs | ss_hot | 5.60 V/µs | ss_hot, transient | −19 % |
-| boost | 1.30 | ss_hot | 1.05 | ss_hot, transient | −19 % |
+| iq | 26.31 µA | ff_hot | 26.94 µA | ff_hot, clocks running | +2.4 % |
+| vocm | | | 51.6 mV | ff_cold | |
+| slew | 6.92 V/µs | ss_hot | 5.56 V/µs | ss_hot | −20 % |
+| static slew | 5.34 V/µs | ss_hot | 5.33 V/µs | ss_hot | −0.2 % |
+| boost | 1.30 | ss_hot | 1.04 | ss_hot | −20 % |
 | gain_mc | | | 65.8 dB | tt, sample 21 | |
 | gbw_mc | | | 6.45 MHz | tt, sample 2 | |
 | pm_mc | | | 82.0° | tt, 1 pF, sample 3 | |
+| vocm_mc | | | 45.0 mV | tt, sample 12 | |
+| gbw_mc_ss_hot | | | 5.28 MHz | ss_hot, sample 2 | |
+| slew_mc_ss_hot | | | 4.60 V/µs | ss_hot, sample 2 | |
+| iq_mc_ff_hot | | | 29.97 µA | ff_hot, sample 21 | |
 
 The simulated figures at every corner are these.
 
@@ -334,6 +342,20 @@ The simulated figures at every corner are these.
 | ss_hot | 61.8 | 6.37 | 82.4 | 85.8 | 17.9 | 35.1 |
 | ff_cold | 68.4 | 9.57 | 82.6 | 85.9 | 12.5 | 62.2 |
 | ff_hot | 60.4 | 6.76 | 82.8 | 86.1 | 17.1 | 34.0 |
+
+The clocked testbenches read these figures at every corner. The slew testbench prints the
+slower edge, the largest excursion of the output common mode from VCM during either step and
+the peak supply current of either mode.
+
+| corner | slew (V/µs) | static slew (V/µs) | boost | common-mode excursion (mV) | peak current (µA) | IQ (µA) | output common-mode error (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 5.81 | 5.47 | 1.06 | 239 | 34.2 | 26.12 | 27.2 |
+| tt_cold | 5.97 | 5.44 | 1.10 | 254 | 36.9 | 25.90 | 29.1 |
+| tt_hot | 5.61 | 5.43 | 1.03 | 463 | 32.0 | 26.43 | 29.2 |
+| ss_cold | 5.98 | 5.32 | 1.12 | 170 | 33.2 | 25.32 | 12.7 |
+| ss_hot | 5.56 | 5.33 | 1.04 | 351 | 31.6 | 25.88 | 14.8 |
+| ff_cold | 5.99 | 5.54 | 1.08 | 262 | 36.0 | 26.45 | 51.6 |
+| ff_hot | 5.62 | 5.48 | 1.02 | 690 | 32.4 | 26.94 | 49.9 |
 
 The predicted figures at every corner are these.
 
@@ -351,10 +373,12 @@ Every prediction of the gated rows lies within 20 % of the schematic. The GBW is
 because the schematic behaves as if each output carried 0.78 pF where the model counts 0.49 pF.
 An ac run of the schematic with the inputs driven found 0.34 pF on each input, which the model
 counts, and 0.25 pF on each output with the CMFB capacitors of 0.1 pF that the design then had,
-of which the model counted 0.16 pF, and the rest has not been found. The slew and boost
-predictions lie near the edge of the band, and the booster does not do what the model assumes,
-because the input error that drives it collapses as soon as the outputs move (design review,
-W8).
+of which the model counted 0.16 pF, and the rest has not been found. The static slew rate
+agrees within 0.2 %, which holds the model's load and the testbench's reading of the rate to
+each other. The boosted slew and the boost lie at the edge of the band, because the booster does
+not do what the model assumes. Its tail gates follow the input common mode, which in unity
+feedback carries the output common mode, and the NMOS sources cannot take the extra current, so
+the output common mode runs away during the step (design review, W8 and B1).
 
 As a hand check of the GBW at ss_hot, the pair carries 11.75 µA at 16.3 /V, so gm1 =
 191.1 µS. Each output carries 492.0 fF, so the load is 2 pF + 0.246 pF = 2.246 pF, and
