@@ -191,10 +191,10 @@ tcltest::test bench_clocked-quiescent-missing {a missing vocm_err_mv line is ref
 
 # the quiescent current of the schematic at tt against the branch currents of an operating point
 
-# The operating point holds the clocks and PD low, and a servo on vctrl puts the output common
-# mode at VCM, since vctrl has no dc path of its own. The branches from VDD are the two tail
-# devices, the diode of the PMOS bias and the 1 uA into IBIAS; the tail feeds the pair and the
-# cascode bias, and every switch and gate of the logic is off.
+# The operating point holds PHI1 high and PHI2 and PD low, and a servo on vctrl puts the output
+# common mode at VCM, since vctrl has no dc path of its own. The branches from VDD are the two
+# tail devices, the diode of the PMOS bias and the 1 uA into IBIAS. The tail feeds the pair and
+# the cascode bias, and the switches and logic gates carry no dc current.
 proc bench_clocked::branches {} {
     variable quiescent
     variable netlist
@@ -243,6 +243,20 @@ tcltest::test bench_clocked-quiescent-op {iq_ua of the schematic at tt is within
     set branches [bench_clocked::branches]
     expr {abs($iq / $branches - 1) <= 0.02 ? "within" : "iq_ua $iq against $branches uA"}
 } -result within
+
+# the log check passes the pauses that the quiescent testbench asks for, and nothing else
+
+tcltest::test bench_clocked-log-pause {an interruption right after a requested pause is no error} -body {
+    bench_check_log "1 : condition met: stop  when time > 1.2e-05\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+} -result {}
+
+tcltest::test bench_clocked-log-interrupted {an interruption with no pause before it is an error} -body {
+    bench_check_log "Doing analysis at TEMP = 27.000000\n\ntran simulation interrupted\n"
+} -returnCodes error -result {ngspice reported an error: tran simulation interrupted}
+
+tcltest::test bench_clocked-log-second {a second interruption after the pause's own is an error} -body {
+    bench_check_log "doAnalyses: pause requested\n\nsimulation interrupted\nsimulation interrupted\n"
+} -returnCodes error -result {ngspice reported an error: simulation interrupted}
 
 tcltest::test bench_clocked-pdk-root {a testbench is not placed without PDK_ROOT} -body {
     set saved [array get ::env PDK_ROOT]
