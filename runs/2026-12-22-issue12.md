@@ -115,6 +115,11 @@ The testbench runs of the ota configuration took, added over their runs on one c
 | slew | 37 | 273.7 s |
 | quiescent | 67 | 1562.4 s |
 
+The same CI run of commit d8568fc, whose testbenches differ from 6a0d725 in a comment only and
+whose tests add the log check and the PDK_ROOT cases, ended with exit status 0 in 1309 s: make
+test 311 s with 603 passed, 0 failed and 2 listed misses, make signoff 996 s, every figure of the
+tables above the same, the quiescent runs 1466.4 s and the slew runs 284.4 s in all.
+
 The quiescent testbench holds 26 of the 32 minutes of simulation, 23 s a run. The suite of this
 step, `tests/bench_clocked.test`, took 42.3 s, of which the schematic at tt and its operating
 point take about 25 s.
