@@ -116,7 +116,7 @@ The testbench runs of the ota configuration took, added over their runs on one c
 | quiescent | 67 | 1562.4 s |
 
 The same CI run of commit d8568fc, whose testbenches differ from 6a0d725 in a comment only and
-whose tests add the log check and the PDK_ROOT cases, ended with exit status 0 in 1309 s: make
+whose tests add three cases of the log check, ended with exit status 0 in 1309 s: make
 test 311 s with 603 passed, 0 failed and 2 listed misses, make signoff 996 s, every figure of the
 tables above the same, the quiescent runs 1466.4 s and the slew runs 284.4 s in all.
 
