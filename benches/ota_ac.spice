@@ -16,13 +16,24 @@ Cload outp outn {ldiff}
 
 * dc servo of the output common mode
 * Raising vctrl raises the current of the NMOS sources and pulls both outputs down. With the
-* clocks held, vctrl has no dc path of its own. The servo's gain of 1e6 is filtered to a unity
-* frequency of 0.16 Hz and reaches vctrl through 1 TOhm, so that from 1 Hz up only the block's own
-* common-mode loop acts, closed through the CMFB capacitors with PHI1 high.
-Bservo error 0 v = 1e6 * ((v(outp) + v(outn)) / 2 - v(vcm))
-Rfilter error servo 1
-Cfilter servo 0 1e6
-Rservo servo xdut.vctrl 1T
+* clocks held, vctrl has no dc path of its own. The servo stands at vctrl plus the leakage of vctrl
+* times servo_res, and the common-mode error is about that over servo_gain: about 1 uV for vctrl
+* at 1.1 V and 0.1 mV for 10 nA of leakage of either sign. Above servo_limit the asinh grows only
+* logarithmically, so the servo forces at most 0.2 uA into or out of vctrl at 1 V of error,
+* because an unbounded servo of high gain found a second operating point at ss_hot, with vctrl at
+* -0.55 V, the bias off and the outputs at 0.12 V. A tanh in its place bounds harder, but its flat
+* slope left Newton without a direction in some mismatch samples, and the operating point fell
+* back to ngspice's transient op, which cannot charge the filter. The common mode is filtered
+* ahead of the gain with a time constant of 1e9 s, and vctrl has about 20 pF at 10 Hz, so the
+* servo's loop gain is far under 1e-3 from 1 Hz up and only the block's own common-mode loop acts
+* there, closed through the CMFB capacitors with PHI1 high. The same servo holds the slew and
+* noise testbenches.
+.param servo_gain=1e6 servo_res=10g servo_limit=200
+Bcm cm_error 0 v = (v(outp) + v(outn)) / 2 - v(vcm)
+Rfilter cm_error cm_slow 1meg
+Cfilter cm_slow 0 1k
+Bservo servo 0 v = {servo_limit} * asinh({servo_gain} * v(cm_slow) / {servo_limit})
+Rservo servo xdut.vctrl {servo_res}
 
 * loop-gain probe in both feedback paths
 * Tian's two-injection probe (Tian, Visvanathan, Hantgan and Kundert, Striving for small-signal
@@ -41,11 +52,17 @@ Iproben 0 inp dc 0 ac 0
 .control
 set num_threads=1
 
-* both boost modes, each with the two probe runs
+let cm_bound_mv = 5
+
+* both boost modes, each with the operating point and the two probe runs
 foreach boost 1 0
   if $boost = 0
     alter @vboost[dc] = 0
   end
+
+  op
+  let cm_op = (v(outp) + v(outn)) / 2 - v(vcm)
+  set cm_op_{$boost} = "$&cm_op"
 
   alter @iprobep[acmag] = 0
   alter @iproben[acmag] = 0
@@ -98,10 +115,22 @@ if 180 + $phase_0 < pm_deg
 end
 let gbw_mhz = unity / 1e6
 
-echo "gain_db = $&gain_db"
-if unity > 0
-  echo "gbw_mhz = $&gbw_mhz"
-  echo "pm_deg = $&pm_deg"
+* the common-mode error of the operating point, the larger of both modes with its sign
+let cm_op_mv = 1000 * $cm_op_1
+if abs(1000 * $cm_op_0) > abs(cm_op_mv)
+  let cm_op_mv = 1000 * $cm_op_0
+end
+echo "cm_op_mv = $&cm_op_mv"
+
+* figures read about another operating point than the block's are not printed
+if abs(cm_op_mv) > cm_bound_mv
+  echo "the output common mode is $&cm_op_mv mV from VCM at the operating point, more than $&cm_bound_mv mV, so no figure is printed"
+else
+  echo "gain_db = $&gain_db"
+  if unity > 0
+    echo "gbw_mhz = $&gbw_mhz"
+    echo "pm_deg = $&pm_deg"
+  end
 end
 .endc
 

@@ -3,6 +3,7 @@ namespace eval noise {
     variable floor_limit 1e6
     variable negative_limit 0.01
     variable modes {high low}
+    variable cm_bound_mv 5
 }
 
 proc noise::number {text} {
@@ -170,12 +171,43 @@ proc noise::figures {columns} {
     return [dict create nv $nv share $share corner $corner]
 }
 
+# the common-mode error of one mode's operating point, in mV, from the file the deck writes
+proc noise::read_cm {path} {
+    if {![file readable $path]} {
+        error "no operating point $path"
+    }
+    set handle [open $path]
+    set text [string trim [read $handle]]
+    close $handle
+    if {![regexp {^cm_op_mv = (\S+)$} $text -> value] || ![number $value]} {
+        error "$path holds '$text', not one line cm_op_mv = NUMBER"
+    }
+    return [expr {double($value)}]
+}
+
 proc noise::main {folder} {
     variable modes
     variable negative_limit
+    variable cm_bound_mv
+
+    # the common-mode error of both operating points, the larger with its sign
+    set cm_op_mv 0.0
+    foreach mode $modes {
+        set value [read_cm [file join $folder cm_op_$mode.txt]]
+        if {abs($value) > abs($cm_op_mv)} {
+            set cm_op_mv $value
+        }
+    }
     set results [dict create]
     foreach mode $modes {
         dict set results $mode [figures [read_spectrum [file join $folder noise_boost_$mode.raw]]]
+    }
+
+    # figures read about another operating point than the block's are not printed
+    puts "cm_op_mv = [format %.6g $cm_op_mv]"
+    if {abs($cm_op_mv) > $cm_bound_mv} {
+        puts "the output common mode is [format %.4g $cm_op_mv] mV from VCM at the operating point, more than $cm_bound_mv mV, so no figure is printed"
+        return
     }
 
     set tripped 0

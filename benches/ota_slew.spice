@@ -27,12 +27,23 @@ Xdut vdd 0 inp inn outp outn vcm ibias phi1 phi2 boost pd ota_classab
 Cload outp outn {ldiff}
 
 * dc servo of the output common mode
-* The servo of the ac testbench with a gain of 1e3 in place of 1e6, which keeps the transient from
-* being stiff. Its unity frequency of 0.16 Hz leaves the common mode to the block during a step.
-Bservo cm_error 0 v = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
-Rfilter cm_error servo 1
-Cfilter servo 0 1e3
-Rservo servo xdut.vctrl 1T
+* With PHI1 held high, vctrl has no dc path of its own. The servo stands at vctrl plus the leakage
+* of vctrl times servo_res, and the common-mode error is about that over servo_gain: under 1 uV
+* for vctrl at 1.1 V and 0.1 mV for 10 nA of leakage of either sign. Above servo_limit the asinh
+* grows only logarithmically, so the servo forces at most 0.2 uA into or out of vctrl at 1 V of
+* error, because an unbounded servo of high gain found a second operating point at ss_hot, with
+* vctrl at -0.55 V, the bias off and the outputs at 0.12 V. A tanh in its place bounds harder,
+* but its flat slope left Newton without a direction, and the operating point fell back to
+* ngspice's transient op, which cannot charge the filter. The common mode is filtered ahead of
+* the gain with a time constant of 1e9 s, which holds the servo still during the transient.
+* Above 100 kHz vctrl has about 0.76 pF, so servo_res gives it a time constant of 7.6 ms, 3800
+* times the step.
+.param servo_gain=1e6 servo_res=10g servo_limit=200
+Bcm cm_error 0 v = (v(outp) + v(outn)) / 2 - v(vcm)
+Rfilter cm_error cm_slow 1meg
+Cfilter cm_slow 0 1k
+Bservo servo 0 v = {servo_limit} * asinh({servo_gain} * v(cm_slow) / {servo_limit})
+Rservo servo xdut.vctrl {servo_res}
 
 * unity feedback with the step in series with both paths
 * v(inp) - v(inn) = vstep - (v(outp) - v(outn)), so the differential output follows the step.
@@ -47,6 +58,7 @@ let step = vstep
 let up_at = tup
 let down_at = tup + tstep
 let stop_at = tup + 2 * tstep
+let cm_bound_mv = 5
 
 foreach boost 1 0
   if $boost = 0
@@ -61,6 +73,7 @@ foreach boost 1 0
   * 20 % and 80 % of the step from the output before each edge
   meas tran before_up find vod at=$&up_at
   meas tran before_down find vod at=$&down_at
+  meas tran cm_start find cm at=$&up_at
   let up_20 = before_up + 0.2 * step
   let up_80 = before_up + 0.8 * step
   let down_20 = before_down - 0.2 * step
@@ -101,6 +114,7 @@ foreach boost 1 0
   set slower_{$boost} = "$&slower_vus"
   set cm_dev_{$boost} = "$&cm_dev"
   set supply_peak_{$boost} = "$&supply_peak"
+  set cm_start_{$boost} = "$&cm_start"
 end
 
 * the slower edge of each mode, and the larger excursion and peak of both
@@ -115,18 +129,30 @@ if 1e6 * $supply_peak_0 > ipeak_ua
   let ipeak_ua = 1e6 * $supply_peak_0
 end
 
-if sr_vus > 0
-  echo "sr_vus = $&sr_vus"
+* the common-mode error before the first step, the larger of both modes with its sign
+let cm_start_mv = 1000 * $cm_start_1
+if abs(1000 * $cm_start_0) > abs(cm_start_mv)
+  let cm_start_mv = 1000 * $cm_start_0
 end
-if sr_static_vus > 0
-  echo "sr_static_vus = $&sr_static_vus"
+echo "cm_start_mv = $&cm_start_mv"
+
+* figures read about another operating point than the block's are not printed
+if abs(cm_start_mv) > cm_bound_mv
+  echo "the output common mode is $&cm_start_mv mV from VCM before the step, more than $&cm_bound_mv mV, so no figure is printed"
+else
+  if sr_vus > 0
+    echo "sr_vus = $&sr_vus"
+  end
+  if sr_static_vus > 0
+    echo "sr_static_vus = $&sr_static_vus"
+  end
+  if sr_vus > 0 and sr_static_vus > 0
+    let boost_x = sr_vus / sr_static_vus
+    echo "boost_x = $&boost_x"
+  end
+  echo "cm_dev_mv = $&cm_dev_mv"
+  echo "ipeak_ua = $&ipeak_ua"
 end
-if sr_vus > 0 and sr_static_vus > 0
-  let boost_x = sr_vus / sr_static_vus
-  echo "boost_x = $&boost_x"
-end
-echo "cm_dev_mv = $&cm_dev_mv"
-echo "ipeak_ua = $&ipeak_ua"
 .endc
 
 .end

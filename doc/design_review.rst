@@ -12,7 +12,9 @@ legal primitive parameters and read the project's files, and W1 is a finding
 of the work of the second step. W2 to W5 are findings of the work of the
 third step, the gm/ID tables and the OTA sizing study, W6 to W9 of the
 fourth, the OTA schematic and its ac and noise testbenches, and W10 and W11
-of the first part of the fifth, the slew and quiescent testbenches.
+of the first part of the fifth, the slew and quiescent testbenches. V1 is
+described in Design review of the plan, Review of the fourth revision, and
+W12 is a finding of its repair.
 
 The steps are those of the architecture, Order of work. The project is in
 step 5, so the covering tests of the layouts and of the POR are not built
@@ -471,7 +473,11 @@ schematic misses the row).
        tail gates follow the input common mode, which in feedback carries
        the output common mode, and the NMOS sources cannot take the extra
        tail current, so the output common mode left VCM by 351 mV at
-       ss_hot and by 690 mV at ff_hot.
+       ss_hot and by 690 mV at ff_hot. Most of the 690 mV was the static
+       error of the testbench's servo (V1); with the servo repaired the
+       schematic reads 5.61 V/µs at ss_hot against 5.39 V/µs static, a
+       boost of 1.04, and an excursion of 191 mV at ss_hot and 216 mV at
+       ff_hot.
      - serious
      - Not fixed yet. The architecture names both causes and the
        candidates for the booster, and the next issue redesigns it. The
@@ -479,7 +485,7 @@ schematic misses the row).
        mode beside the rates.
      - ``benches/ota_slew.spice`` with the slew, boost and slew_mc_ss_hot
        rows and its ``cm_dev_mv`` figure. The rows are missed on the
-       schematic (5.56 V/µs at ss_hot, a boost of 1.02 at ff_hot, 4.60 V/µs
+       schematic (5.61 V/µs at ss_hot, a boost of 1.02 at ff_hot, 4.65 V/µs
        in the worst sample at ss_hot) and stand in ``signoff/pending`` as
        ``ota:spec:ROW/schematic`` rows with their figures. The tests
        ``bench_clocked-slew-*`` hold the testbench to models whose rates
@@ -546,4 +552,55 @@ schematic misses the row).
        tt. The cause is not traced yet.
      - The vocm row, pending as ``ota:spec:vocm/schematic`` with its
        figures.
-
+   * - V1. The slew testbench's servo held the outputs off VCM
+     - The servo drove ``vctrl`` through 1 TΩ with a gain of 1e3, and
+       ``vctrl`` leaks about 475 pA at ff_hot, so the servo had to stand
+       about 475 V above ``vctrl``. Before the step the output common mode
+       of the schematic of 1d0189a sat 476 mV above VCM at ff_hot (363 mV
+       to 613 mV over 30 samples), the slew rows were read about that
+       point, and ``cm_dev_mv`` read 690 mV at ff_hot, mostly this static
+       error. The ac and noise testbenches' servo, of gain 1e6 through
+       1 TΩ, left about 0.5 mV.
+     - serious
+     - The slew, ac and noise testbenches share one servo: the output
+       common mode less VCM, filtered with a time constant of 1e9 s, times
+       a gain of 1e6 that an asinh compresses above 200 V, into ``vctrl``
+       through 10 GΩ. It leaves 1 µV for ``vctrl`` itself and about 0.1 mV
+       for 10 nA of leakage, and each deck says why. The slew testbench
+       prints ``cm_start_mv`` before the first step and the ac and noise
+       testbenches ``cm_op_mv`` at the operating point, the larger of both
+       BOOST modes with its sign, and none prints a row figure when its
+       magnitude exceeds 5 mV. The figures of the schematic are in Servo
+       repair runs, 22 December 2026.
+     - The tests ``bench_clocked-servo-*`` in
+       ``tests/bench_clocked.test`` run the slew testbench on a model whose
+       ``vctrl`` leaks a set current in each BOOST mode: the printed error
+       equals the hand figure from the leakage, the servo's resistance and
+       its gain within 5 % in both signs and with the larger error in
+       either mode, an error of 4.89 mV prints the rows and one of 5.11 mV
+       none, in both signs, and a missing or garbled line fails.
+       ``bench_ota-4.3`` to ``-4.17`` do the same for the ac testbench and
+       the noise testbench on the two-pole model, and ``bench_ota-6.13`` to
+       ``-6.20`` hold the noise script to the bound in both orders and fail
+       a missing or garbled file of the error.
+   * - W12. Wrong operating points of a stiff servo
+     - A servo of gain 1e5 into ``vctrl`` through 1 GΩ, with no bound,
+       found a second operating point of the slew testbench at ss_hot:
+       ``vctrl`` at −0.55 V, the servo at −1.1e5 V sinking about 100 µA,
+       the off CMFB switches pulling VREF below ground, the bias off, the
+       outputs at 0.12 V and 1 µA from the supply. A tanh that bounded the
+       servo at 20 nA removed that point, but its flat slope left Newton
+       without a direction: in samples 16 and 22 at tt and 26 at tt_cold
+       the ac testbench's operating point fell back to ngspice's transient
+       op, which cannot charge the servo's filter, and BOOST low read an
+       output common mode 1557 mV above VCM and a gain of 30.8 dB.
+     - serious
+     - The servo is compressed by an asinh above 200 V, which forces at
+       most 0.2 µA at 1 V of error, far under the 1 µA of the bias, and
+       keeps a slope for Newton. The common-mode error is filtered ahead of
+       the gain, because a gain on an unfiltered error made the transient
+       too stiff.
+     - The printed error and its bound of 5 mV (V1), which printed no
+       figure for the three samples of the tanh. With the asinh, no
+       operating point of the ac testbench over the 30 samples at tt and
+       at tt_cold fell back to the transient op.

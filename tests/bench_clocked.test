@@ -33,19 +33,7 @@ proc bench_clocked::output {deck model {parameters {}}} {
         set folder [file join $work $name]
         set path [file join $cases $model]
         if {[llength $parameters]} {
-            set handle [open $path]
-            set text [read $handle]
-            close $handle
-            foreach {parameter value} $parameters {
-                if {![regsub -line "^(\\.param .*\\m$parameter)=\\S+" $text "\\1=$value" text]} {
-                    error "$model has no parameter $parameter"
-                }
-            }
-            file mkdir $work
-            set path [file join $work $name.spice]
-            set handle [open $path w]
-            puts -nonewline $handle $text
-            close $handle
+            set path [bench_model_variant $path $parameters $work $name]
         }
         set runs($key) [lindex [bench_run $folder [bench_model_deck $deck $path]] 1]
     }
@@ -107,6 +95,61 @@ tcltest::test bench_clocked-slew-missing {a missing boost_x line is refused} -bo
     set output [bench_clocked::output $bench_clocked::slew slew_rise_slower.spice]
     bench_figure [regsub {boost_x = \S+\n} $output {}] boost_x
 } -returnCodes error -result {no boost_x line in the output}
+
+# the common-mode error of the slew testbench's servo before the step, on a model whose vctrl
+# leaks a set current; hand figures in tests/cases/ota/slew_leaky_vctrl.spice
+
+foreach {index parameters value} {
+    1 {} 0.0009
+    2 {ileak_high 15n ileak_low 15n} 0.16563
+    3 {ileak_high -15n ileak_low -15n} -0.16330
+    4 {ileak_high 15n ileak_low -10n} 0.16563
+    5 {ileak_high -10n ileak_low 15n} 0.16563
+    6 {ileak_high 10n ileak_low -15n} -0.16330
+    7 {ileak_high -15n ileak_low 10n} -0.16330
+} {
+    tcltest::test bench_clocked-servo-$index "cm_start_mv is the hand figure $value mV with leakage {$parameters}" -body {
+        bench_clocked::figure $bench_clocked::slew slew_leaky_vctrl.spice cm_start_mv $parameters
+    } -match within -result [bench_clocked::band $value 0.05]
+}
+
+tcltest::test bench_clocked-servo-10na {10 nA of leakage of either sign moves the error by under 1 mV} -body {
+    set high [bench_clocked::figure $bench_clocked::slew slew_leaky_vctrl.spice cm_start_mv {ileak_high 10n ileak_low 10n}]
+    set low [bench_clocked::figure $bench_clocked::slew slew_leaky_vctrl.spice cm_start_mv {ileak_high -10n ileak_low -10n}]
+    list [expr {abs($high) < 1}] [expr {abs($low) < 1}] [expr {$high > 0}] [expr {$low < 0}]
+} -result {1 1 1 1}
+
+foreach {name parameters value printed} {
+    under {kcm 1e-3 ileak_high 78.2n ileak_low 78.2n} 4.8893 1
+    past {kcm 1e-3 ileak_high 79.1n ileak_low 79.1n} 5.1089 0
+    under-negative {kcm 1e-3 ileak_high -78.4n ileak_low -78.4n} -4.8941 1
+    past-negative {kcm 1e-3 ileak_high -79.3n ileak_low -79.3n} -5.1139 0
+} {
+    tcltest::test bench_clocked-servo-bound-$name "an error of $value mV before the step [expr {$printed ? {prints} : {prints none of}}] the figures" -body {
+        set output [bench_clocked::output $bench_clocked::slew slew_leaky_vctrl.spice $parameters]
+        bench_check_log $output
+        set printed {}
+        foreach figure {sr_vus sr_static_vus boost_x cm_dev_mv ipeak_ua} {
+            lappend printed [expr {![catch {bench_figure $output $figure}]}]
+        }
+        list [within_tolerance [bench_clocked::band $value 0.01] [bench_figure $output cm_start_mv]] [lsort -unique $printed]
+    } -result [list 1 $printed]
+}
+
+tcltest::test bench_clocked-servo-says {an error past the bound says why no figure is printed} -body {
+    regexp {the output common mode is 5.10\d* mV from VCM before the step, more than 5 mV, so no figure is printed} \
+        [bench_clocked::output $bench_clocked::slew slew_leaky_vctrl.spice {kcm 1e-3 ileak_high 79.1n ileak_low 79.1n}]
+} -result 1
+
+tcltest::test bench_clocked-servo-missing {a missing cm_start_mv line is refused} -body {
+    set output [bench_clocked::output $bench_clocked::slew slew_leaky_vctrl.spice]
+    bench_figure [regsub {cm_start_mv = \S+\n} $output {}] cm_start_mv
+} -returnCodes error -result {no cm_start_mv line in the output}
+
+tcltest::test bench_clocked-servo-garbled {a cm_start_mv of nan is refused} -body {
+    set output [bench_clocked::output $bench_clocked::slew slew_leaky_vctrl.spice]
+    bench_figure [regsub {cm_start_mv = \S+} $output {cm_start_mv = nan}] cm_start_mv
+} -returnCodes error -result {cm_start_mv is not a number: nan}
 
 # the quiescent testbench on models with a known supply current and common mode
 

@@ -92,36 +92,77 @@ proc bench_ota::noise_mode {cell mode} {
     return [list $density $share $corner]
 }
 
-# a run folder holding the given spectra of both modes, from tests/cases/ota
-proc bench_ota::spectra {name high low} {
+# a run folder holding the given spectra of both modes, from tests/cases/ota, and the files of
+# the common-mode error of both operating points as the noise testbench writes them, with the
+# given text after "cm_op_mv = "; an empty name or text leaves the file out
+proc bench_ota::spectra {name high low {cm {0.001 0.001}}} {
     variable work
     set folder [file join $work spectra-$name]
     file delete -force $folder
     file mkdir $folder
-    foreach mode {high low} file [list $high $low] {
+    foreach mode {high low} file [list $high $low] text $cm {
         if {$file ne ""} {
             file copy [case $file] [file join $folder noise_boost_$mode.raw]
+        }
+        if {$text ne ""} {
+            set handle [open [file join $folder cm_op_$mode.txt] w]
+            puts $handle "cm_op_mv = $text"
+            close $handle
         }
     }
     return $folder
 }
 
-# lines of a variant that differ from the deck it was made from, with the line count of both
-proc bench_ota::planted {deck variant} {
-    set lines {}
-    foreach path [list $deck $variant] {
-        set handle [open $path]
-        lappend lines [split [read $handle] \n]
-        close $handle
+# the two-pole model with parameters of its .param lines set to other values
+proc bench_ota::variant {parameters} {
+    variable model
+    variable work
+    set name twopole
+    foreach {parameter value} $parameters {
+        append name -$parameter$value
     }
-    lassign $lines original changed
-    set differing {}
-    foreach a $original b $changed {
-        if {$a ne $b} {
-            lappend differing $b
+    return [bench_model_variant $model $parameters $work $name]
+}
+
+# the testbench text with each line of a pair replaced by the other, where each must match one line
+proc bench_ota::substitute {text pairs} {
+    set lines [split $text \n]
+    foreach {from to} $pairs {
+        set matches [lsearch -all -exact $lines $from]
+        if {[llength $matches] != 1} {
+            error "the testbench has [llength $matches] lines '$from', not one"
         }
+        lset lines [lindex $matches 0] $to
     }
-    return [list [llength $original] [llength $changed] $differing]
+    return [join $lines \n]
+}
+
+# deliberate test bugs of the ac testbench: the line that each plants and the line it replaces
+array set bench_ota::bugs {
+    two_pi {{let gbw_mhz = unity / 1e6} {let gbw_mhz = 2 * pi * unity / 1e6}}
+    injection_at_output {{Iprobep 0 inn dc 0 ac 0} {Iprobep 0 outp dc 0 ac 0}
+        {Iproben 0 inp dc 0 ac 0} {Iproben 0 outn dc 0 ac 0}}
+    negative_return_ratio {{  let loop = d / (1 - d)} {  let loop = d / (d - 1)}}
+    probe_current_sign {{  let i1 = {$voltage_run}.i(vprobep) - {$voltage_run}.i(vproben)}
+        {  let i1 = {$voltage_run}.i(vproben) - {$voltage_run}.i(vprobep)}
+        {  let i2 = i(vprobep) - i(vproben)} {  let i2 = i(vproben) - i(vprobep)}}
+}
+
+# a copy of the ac testbench with one deliberate test bug planted, in the work folder
+proc bench_ota::plant {name} {
+    variable ac
+    variable bugs
+    variable work
+    set handle [open $ac]
+    set text [read $handle]
+    close $handle
+    set text [substitute $text $bugs($name)]
+    file mkdir $work
+    set path [file join $work ac_$name.spice]
+    set handle [open $path w]
+    puts -nonewline $handle "deliberate test bug $name: [string range $text [string first \n $text] end]"
+    close $handle
+    return $path
 }
 
 # the ac testbench on the two-pole model, hand figures in tests/cases/ota_twopole.spice
@@ -193,34 +234,30 @@ tcltest::test bench_ota-2.6 {a missing pm_deg line is refused} -body {
     bench_figure [regsub {pm_deg = \S+\n} $output {}] pm_deg
 } -returnCodes error -result {no pm_deg line in the output}
 
-# planted faults of the probe, each a variant of the ac testbench in tests/cases/ota
+# deliberate test bugs in the probe, each planted by a substitution in a copy of the ac testbench
 
 tcltest::test bench_ota-3.1 {gbw read in rad/s leaves the band} -body {
-    bench_ota::inside 7.646 [bench_ota::ac_figure [bench_ota::case ac_two_pi.spice] $bench_ota::model gbw_mhz]
+    bench_ota::inside 7.646 [bench_ota::ac_figure [bench_ota::plant two_pi] $bench_ota::model gbw_mhz]
 } -result 0
 
 tcltest::test bench_ota-3.2 {probe currents injected at the outputs put the gain out of the band} -body {
-    bench_ota::inside 57.501 [bench_figure [bench_ota::ac_output [bench_ota::case ac_injection_at_output.spice] \
+    bench_ota::inside 57.501 [bench_figure [bench_ota::ac_output [bench_ota::plant injection_at_output] \
         $bench_ota::model] gain_db]
 } -result 0
 
 tcltest::test bench_ota-3.3 {the negative return ratio as loop gain puts pm out of the band} -body {
-    bench_ota::inside 66.329 [bench_ota::ac_figure [bench_ota::case ac_negative_return_ratio.spice] \
+    bench_ota::inside 66.329 [bench_ota::ac_figure [bench_ota::plant negative_return_ratio] \
         $bench_ota::model pm_deg]
 } -result 0
 
 tcltest::test bench_ota-3.4 {probe currents of the wrong sign put the gain out of the band} -body {
-    bench_ota::inside 57.501 [bench_figure [bench_ota::ac_output [bench_ota::case ac_probe_current_sign.spice] \
+    bench_ota::inside 57.501 [bench_figure [bench_ota::ac_output [bench_ota::plant probe_current_sign] \
         $bench_ota::model] gain_db]
 } -result 0
 
-foreach {index variant count} {5 ac_two_pi.spice 2 6 ac_injection_at_output.spice 3
-        7 ac_negative_return_ratio.spice 2 8 ac_probe_current_sign.spice 3} {
-    tcltest::test bench_ota-3.$index "$variant differs from the testbench in its title and planted lines only" -body {
-        lassign [bench_ota::planted $bench_ota::ac [bench_ota::case $variant]] original changed differing
-        list [expr {$original == $changed}] [llength $differing]
-    } -result [list 1 $count]
-}
+tcltest::test bench_ota-3.5 {a substitution that matches no line of the testbench is refused} -body {
+    bench_ota::substitute "title\nline" {{no such line} {other}}
+} -returnCodes error -result {the testbench has 0 lines 'no such line', not one}
 
 # the dc servo reaches the block's vctrl
 
@@ -250,6 +287,60 @@ tcltest::test bench_ota-4.2 {a model whose control net is not vctrl leaves its o
     close $handle
     expr {abs([bench_ota::common_mode $path]) > 100}
 } -result 1
+
+# the common-mode error of the servo at the operating point, on the two-pole model whose vctrl
+# leaks a set current; hand figures in tests/cases/ota_twopole.spice
+
+foreach {index parameters value} {
+    1 {} 0.00115
+    2 {ileak_high 15n ileak_low 15n} 0.16595
+    3 {ileak_high -15n ileak_low -15n} -0.16298
+    4 {ileak_high 15n ileak_low -10n} 0.16595
+    5 {ileak_high -10n ileak_low 15n} 0.16595
+    6 {ileak_high 10n ileak_low -15n} -0.16298
+    7 {ileak_high -15n ileak_low 10n} -0.16298
+} {
+    tcltest::test bench_ota-4.[expr {$index + 2}] "cm_op_mv of the ac testbench is the hand figure $value mV with leakage {$parameters}" -body {
+        bench_ota::ac_figure $bench_ota::ac [bench_ota::variant $parameters] cm_op_mv
+    } -match within -result [bench_ota::band $value 0.05]
+}
+
+foreach {index parameters value printed} {
+    10 {kcm 1e-3 v0 0.9 ileak_high 78.2n ileak_low 78.2n} 4.8893 1
+    11 {kcm 1e-3 v0 0.9 ileak_high 79.1n ileak_low 79.1n} 5.1089 0
+    12 {kcm 1e-3 v0 0.9 ileak_high -78.4n ileak_low -78.4n} -4.8941 1
+    13 {kcm 1e-3 v0 0.9 ileak_high -79.3n ileak_low -79.3n} -5.1139 0
+} {
+    tcltest::test bench_ota-4.$index "an error of $value mV at the operating point [expr {$printed ? {prints} : {prints none of}}] the ac figures" -body {
+        set output [bench_ota::ac_output $bench_ota::ac [bench_ota::variant $parameters]]
+        bench_check_log $output
+        set printed {}
+        foreach figure {gain_db gbw_mhz pm_deg} {
+            lappend printed [expr {![catch {bench_figure $output $figure}]}]
+        }
+        list [within_tolerance [bench_ota::band $value 0.01] [bench_figure $output cm_op_mv]] [lsort -unique $printed]
+    } -result [list 1 $printed]
+}
+
+tcltest::test bench_ota-4.14 {a missing cm_op_mv line of the ac testbench is refused} -body {
+    set output [bench_ota::ac_output $bench_ota::ac $bench_ota::model]
+    bench_figure [regsub {cm_op_mv = \S+\n} $output {}] cm_op_mv
+} -returnCodes error -result {no cm_op_mv line in the output}
+
+tcltest::test bench_ota-4.15 {a cm_op_mv of nan from the ac testbench is refused} -body {
+    set output [bench_ota::ac_output $bench_ota::ac $bench_ota::model]
+    bench_figure [regsub {cm_op_mv = \S+} $output {cm_op_mv = nan}] cm_op_mv
+} -returnCodes error -result {cm_op_mv is not a number: nan}
+
+tcltest::test bench_ota-4.16 {the noise testbench writes the hand error of the operating point for its script} -body {
+    bench_figure [bench_ota::noise_output [bench_ota::variant {ileak_high -15n ileak_low 10n}]] cm_op_mv
+} -match within -result [bench_ota::band -0.16298 0.05]
+
+tcltest::test bench_ota-4.17 {an error past the bound in the noise testbench prints no figure} -body {
+    set output [bench_ota::noise_output [bench_ota::variant {kcm 1e-3 v0 0.9 ileak_high 79.1n ileak_low 79.1n}]]
+    list [within_tolerance {5.1089 0.05} [bench_figure $output cm_op_mv]] [regexp -all {vn100k_nv|fc_khz} $output] \
+        [regexp {5.10\d* mV from VCM at the operating point, more than 5 mV, so no figure is printed} $output]
+} -result {1 0 1}
 
 # the noise testbench and its post script on the two-pole model
 
@@ -338,6 +429,30 @@ tcltest::test bench_ota-6.11 {a missing spectrum of BOOST low fails without a fi
     lassign [bench_ota::post [bench_ota::spectra missing spectrum_clean.spectrum ""]] code output
     list $code [regexp {=} $output] [string match "*no spectrum*noise_boost_low.raw*" $output]
 } -result {1 0 1}
+
+foreach {index cm printed value} {
+    13 {4.99 -1} 1 4.99
+    14 {-1 4.99} 1 4.99
+    15 {5.01 -1} 0 5.01
+    16 {-1 -5.01} 0 -5.01
+    17 {-5.01 4.99} 0 -5.01
+} {
+    tcltest::test bench_ota-6.$index "the post script with errors of {$cm} mV prints cm_op_mv $value and [expr {$printed ? {its figures} : {no figure}}]" -body {
+        lassign [bench_ota::post [bench_ota::spectra cm-$index spectrum_clean.spectrum spectrum_loud.spectrum $cm]] code output
+        list $code [bench_figure $output cm_op_mv] [regexp -all {vn100k_nv =} $output]
+    } -result [list 0 $value $printed]
+}
+
+foreach {index cm message} {
+    18 {0.001 ""} {no operating point*cm_op_low.txt}
+    19 {nan 0.001} {*cm_op_high.txt holds 'cm_op_mv = nan', not one line cm_op_mv = NUMBER}
+    20 {0.001 "0.5 mV"} {*cm_op_low.txt holds 'cm_op_mv = 0.5 mV', not one line cm_op_mv = NUMBER}
+} {
+    tcltest::test bench_ota-6.$index "a missing or garbled error of the operating point fails without a figure" -body {
+        lassign [bench_ota::post [bench_ota::spectra cm-$index spectrum_clean.spectrum spectrum_clean.spectrum $cm]] code output
+        list $code [regexp {=} [regsub -all {cm_op_mv = } $output {}]] [string match "*$message*" $output]
+    } -result {1 0 1}
+}
 
 tcltest::test bench_ota-6.12 {the post script without a folder fails} -body {
     set saved [array get ::env SIGNOFF_DIR]

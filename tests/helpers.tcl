@@ -133,6 +133,25 @@ proc bench_model_deck {deck cell} {
     return $text
 }
 
+# a copy of a model in folder work under name.spice, with parameters of its .param lines set to
+# other values; a parameter that the model does not have is an error
+proc bench_model_variant {path parameters work name} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach {parameter value} $parameters {
+        if {![regsub -line "^(\\.param .*\\m$parameter)=\\S+" $text "\\1=$value" text]} {
+            error "[file tail $path] has no parameter $parameter"
+        }
+    }
+    file mkdir $work
+    set variant [file join $work $name.spice]
+    set handle [open $variant w]
+    puts -nonewline $handle $text
+    close $handle
+    return $variant
+}
+
 # ngspice on a deck in a fresh folder, and the folder with the output, unchecked
 proc bench_run {folder text} {
     file delete -force $folder

@@ -22,10 +22,21 @@
 *    so 12.914 and 15.928 nV/rtHz at 100 kHz
 * corner kf inoise^2 rnoise / (4 k T) = 603.3 Hz with BOOST high and 2036.1 Hz with BOOST low
 * worse of both modes: 15.928 nV/rtHz, 2.036 kHz
+*
+* hand figures of the servo in benches/ota_ac.spice and benches/ota_noise.spice
+* The output common mode is VCM + kcm (v0 - vctrl), and ileak_high with BOOST high and ileak_low
+* with BOOST low flows out of vctrl to ground, which has no other dc path. The servo then stands
+* at vctrl + ileak servo_res, and the error e of the operating point solves
+* e = (servo_limit / servo_gain) sinh((v0 - e / kcm + ileak servo_res) / servo_limit).
+* With servo_gain 1e6, servo_res 10 GOhm and servo_limit 200 V:
+* kcm 1, v0 1.15 V: ileak 0 gives 1.15 uV, 15 nA 0.16595 mV and -15 nA -0.16298 mV
+* kcm 1e-3, v0 0.9 V: ileak 78.2 nA gives 4.8893 mV and 79.1 nA 5.1089 mV, -78.4 nA -4.8941 mV
+*    and -79.3 nA -5.1139 mV
 .subckt ota_classab VDD VSS INP INN OUTP OUTN VCM IBIAS PHI1 PHI2 BOOST PD
 .param gm1_high=0.8m gm1_low=0.5m
 .param rnoise_high=10k inoise_high=100u rnoise_low=15k inoise_low=150u
 .param r1=10k c1=0.6p gm2=50u r2=3meg cout=0.5p cin=0.5p
+.param ileak_high=0 ileak_low=0 kcm=1 v0=1.15
 .model flicker r (kf=1e-13 af=2)
 
 * mode, 1 with BOOST high
@@ -51,14 +62,13 @@ C1n firstn 0 {c1}
 
 * output stage, pole f2
 * Raising vctrl pulls both outputs down, as the NMOS sources of the block do.
-Vmiddle middle 0 2.35
+Bmiddle middle 0 v = v(vcm) + kcm * (v0 - v(vctrl))
 Goutp 0 outp firstp 0 {gm2}
 Goutn 0 outn firstn 0 {gm2}
 R2p outp middle {r2} noisy=0
 R2n outn middle {r2} noisy=0
 Coutp outp 0 {cout}
 Coutn outn 0 {cout}
-Gcommonp outp 0 vctrl 0 {1 / r2}
-Gcommonn outn 0 vctrl 0 {1 / r2}
 Cvctrl vctrl 0 1p
+Bleak vctrl 0 i = ileak_high * v(mode) + ileak_low * (1 - v(mode))
 .ends

@@ -320,15 +320,15 @@ clocks held at ff_hot, mostly the current of the clock gates.
 | noise | 18.7 nV/√Hz | ff_hot | 17.9 nV/√Hz | ss_hot | −4.4 % |
 | iq | 26.31 µA | ff_hot | 26.94 µA | ff_hot, clocks running | +2.4 % |
 | vocm | | | 51.6 mV | ff_cold | |
-| slew | 6.92 V/µs | ss_hot | 5.56 V/µs | ss_hot | −20 % |
-| static slew | 5.34 V/µs | ss_hot | 5.33 V/µs | ss_hot | −0.2 % |
+| slew | 6.92 V/µs | ss_hot | 5.61 V/µs | ss_hot | −19 % |
+| static slew | 5.34 V/µs | ss_hot | 5.39 V/µs | ss_hot | +0.9 % |
 | boost | 1.30 | ss_hot | 1.04 | ss_hot | −20 % |
 | gain_mc | | | 65.8 dB | tt, sample 21 | |
 | gbw_mc | | | 6.45 MHz | tt, sample 2 | |
 | pm_mc | | | 82.0° | tt, 1 pF, sample 3 | |
 | vocm_mc | | | 45.0 mV | tt, sample 12 | |
 | gbw_mc_ss_hot | | | 5.28 MHz | ss_hot, sample 2 | |
-| slew_mc_ss_hot | | | 4.60 V/µs | ss_hot, sample 2 | |
+| slew_mc_ss_hot | | | 4.65 V/µs | ss_hot, sample 2 | |
 | iq_mc_ff_hot | | | 29.97 µA | ff_hot, sample 21 | |
 
 The simulated figures at every corner are these.
@@ -345,17 +345,21 @@ The simulated figures at every corner are these.
 
 The clocked testbenches read these figures at every corner. The slew testbench prints the
 slower edge, the largest excursion of the output common mode from VCM during either step and
-the peak supply current of either mode.
+the peak supply current of either mode. The slew figures are those of the repaired servo, which
+holds the output common mode within 0.006 mV of VCM before the step, in the runs recorded in Servo
+repair runs, 22 December 2026; with the servo of 1 TΩ and a gain of 1e3 the common mode sat up
+to 476 mV above VCM before the step at ff_hot, and the excursion read 690 mV there (design
+review, V1).
 
 | corner | slew (V/µs) | static slew (V/µs) | boost | common-mode excursion (mV) | peak current (µA) | IQ (µA) | output common-mode error (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 5.81 | 5.47 | 1.06 | 239 | 34.2 | 26.12 | 27.2 |
-| tt_cold | 5.97 | 5.44 | 1.10 | 254 | 36.9 | 25.90 | 29.1 |
-| tt_hot | 5.61 | 5.43 | 1.03 | 463 | 32.0 | 26.43 | 29.2 |
-| ss_cold | 5.98 | 5.32 | 1.12 | 170 | 33.2 | 25.32 | 12.7 |
-| ss_hot | 5.56 | 5.33 | 1.04 | 351 | 31.6 | 25.88 | 14.8 |
-| ff_cold | 5.99 | 5.54 | 1.08 | 262 | 36.0 | 26.45 | 51.6 |
-| ff_hot | 5.62 | 5.48 | 1.02 | 690 | 32.4 | 26.94 | 49.9 |
+| tt | 5.81 | 5.47 | 1.06 | 225 | 34.2 | 26.12 | 27.2 |
+| tt_cold | 5.97 | 5.44 | 1.10 | 241 | 36.9 | 25.90 | 29.1 |
+| tt_hot | 5.68 | 5.50 | 1.03 | 208 | 32.5 | 26.43 | 29.2 |
+| ss_cold | 5.98 | 5.33 | 1.12 | 157 | 33.2 | 25.32 | 12.7 |
+| ss_hot | 5.61 | 5.39 | 1.04 | 191 | 32.3 | 25.88 | 14.8 |
+| ff_cold | 6.00 | 5.55 | 1.08 | 250 | 36.0 | 26.45 | 51.6 |
+| ff_hot | 5.73 | 5.59 | 1.02 | 216 | 32.9 | 26.94 | 49.9 |
 
 The predicted figures at every corner are these.
 
@@ -374,8 +378,9 @@ because the schematic behaves as if each output carried 0.78 pF where the model 
 An ac run of the schematic with the inputs driven found 0.34 pF on each input, which the model
 counts, and 0.25 pF on each output with the CMFB capacitors of 0.1 pF that the design then had,
 of which the model counted 0.16 pF, and the rest has not been found. The static slew rate
-agrees within 0.2 %, which holds the model's load and the testbench's reading of the rate to
-each other. The boosted slew and the boost lie at the edge of the band, because the booster does
+agrees within 1 % (0.2 % about the operating point that the earlier servo left off VCM,
+design review, V1), which holds the model's load and the testbench's reading of the
+rate to each other. The boosted slew and the boost lie at the edge of the band, because the booster does
 not do what the model assumes. Its tail gates follow the input common mode, which in unity
 feedback carries the output common mode, and the NMOS sources cannot take the extra current, so
 the output common mode runs away during the step (design review, W8 and B1).
