@@ -81,3 +81,24 @@ runs at once on eight cores and other work on the machine (`tclsh runs/times.tcl
 | noise | 7 | 7.1 s |
 | slew | 37 | 228.4 s |
 | quiescent | 67 | 2224.7 s |
+
+## CI
+
+`bash .ci/run` in a fresh clone of commit 6f7a7a6 with a copy of the shared folder beside it,
+HOME unset, CI=true and two cores (taskset) ended with exit status 0 in 1311 s: make test 317 s
+with 638 passed, 0 failed and 2 listed misses, make signoff 990 s with primitives, ota and por
+all SIGNOFF OPEN. The testbench runs of the ota configuration took, added over their runs on
+one core each:
+
+| testbench | runs | time |
+|---|---|---|
+| ac | 141 | 138.5 s |
+| noise | 7 | 6.3 s |
+| slew | 37 | 152.7 s |
+| quiescent | 67 | 1520.1 s |
+
+The locked pending list holds the rows `ota:lvs:ota_classab`, `ota:pex:ota_classab`,
+`por:lvs:por_bor` and `por:pex:por_bor`. With them on the project's list, `signoff run
+signoff/ota.toml` failed lvs and pex with "nothing fails under the pending row", because no cell
+has a layout yet and both checks have nothing to judge, so the project's list leaves them out
+until the placed cells give lvs and pex something to fail.
