@@ -10,7 +10,7 @@ XSCHEM = xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1' --tcl 
 CONFIGS = primitives ota por
 SIGNOFF_RUNS = $(CONFIGS:%=build/signoff-%.out)
 
-.PHONY: all layout netlists test signoff print-pdk-root check-centroid check-rings check-gmid check-noise tables sizes clean
+.PHONY: all layout netlists test signoff mc mc-report print-pdk-root check-centroid check-rings check-gmid check-noise tables sizes clean
 
 all: layout netlists signoff
 
@@ -74,6 +74,26 @@ signoff: layout netlists
 	    echo "$$config: $$(tail -n 1 build/signoff-$$config.out) ($$(( $$(date +%s) - start )) s)"; \
 	    [ $$status -eq 0 ] || { failed=1; cat build/signoff-$$config.out; }; \
 	done; exit $$failed
+
+# every mismatch row of the OTA over SAMPLES samples, outside CI, and its report in runs/
+# Each pair is a testbench and the corner of its mismatch rows.
+SAMPLES ?= 300
+MC_JOBS ?= $(shell nproc)
+MC_RUNS = ac:tt ac:ss_hot quiescent:tt quiescent:ff_hot offset:tt slew:ss_hot
+
+mc: netlist/ota_classab.spice
+	rm -rf build/mc build/mc-times.txt
+	@for run in $(MC_RUNS); do \
+	    bench=$${run%%:*}; corner=$${run#*:}; start=$$(date +%s); \
+	    signoff sim signoff/ota.toml $$bench --corner $$corner --schematic --samples $(SAMPLES) \
+	        --out build/mc/$$bench-$$corner -j $(MC_JOBS) > build/mc-$$bench-$$corner.out 2>&1; \
+	    echo "$$bench $$corner: $$(( $$(date +%s) - start )) s" | tee -a build/mc-times.txt; \
+	done
+	$(MAKE) mc-report
+
+mc-report:
+	tclsh checks/mc_report.tcl --samples $(SAMPLES) signoff/ota.limits.toml build/mc build/mc-times.txt > build/mc-ota.md
+	cp build/mc-ota.md runs/mc-ota.md
 
 clean:
 	rm -rf build

@@ -12,9 +12,10 @@ legal primitive parameters and read the project's files, and W1 is a finding
 of the work of the second step. W2 to W5 are findings of the work of the
 third step, the gm/ID tables and the OTA sizing study, W6 to W9 of the
 fourth, the OTA schematic and its ac and noise testbenches, and W10 and W11
-of the first part of the fifth, the slew and quiescent testbenches. V1 is
-described in Design review of the plan, Review of the fourth revision, and
-W12 is a finding of its repair.
+of the first part of the fifth, the slew and quiescent testbenches. V1 and
+U2 are described in Design review of the plan, Review of the fourth
+revision, and T4 in its Review of the third revision. W12 is a finding of
+the repair of V1, and W13 and W14 of the settling and offset testbenches.
 
 The steps are those of the architecture, Order of work. The project is in
 step 5, so the covering tests of the layouts and of the POR are not built
@@ -604,3 +605,55 @@ schematic misses the row).
        figure for the three samples of the tanh. With the asinh, no
        operating point of the ac testbench over the 30 samples at tt and
        at tt_cold fell back to the transient op.
+   * - T4. The settling step left the output range
+     - A 2 V differential step puts each output 1 V from VCM, where the
+       schematic of 534811f left about 140 mV of static error against a
+       band of 0.24 mV, so the row could never be read against the ideal
+       output, and read against the value at the end of a 250 ns phase it
+       would always pass.
+     - serious
+     - A dc sweep of the differential output in unity feedback found the
+       gain row held from −0.64 V to +0.64 V at ss_hot, ff_hot and tt_hot.
+       The settle testbench charges the feedback capacitors in its reset
+       phase so that the differential output starts at −0.6 V and steps to
+       +0.6 V, a step of 1.2 V inside that range. The phase is held for
+       20 µs, 80 times the limit, ``tsettle_ns`` is the last entry into the
+       band of 1/8192 of the step around the final value, and
+       ``static_err_mv`` is printed apart.
+     - ``bench_settle-1.1`` and ``-1.2`` in ``tests/bench_settle.test``: a
+       one-pole model with τ = 40 ns reads 361 ns (τ ln 8192 and the 2 ns
+       edge), not the phase length, and ``-1.3`` and ``-1.4`` hold the
+       static error to its hand figure.
+   * - U2. A coupled differential path adds a slow settling term
+     - Push-pull bottoms whose gates are coupled to the inputs through C
+       and biased through R drop out of the differential gm below
+       1/(2πRC), and a closed-loop step keeps about 0.2 % of the step with
+       a time constant near 2.5 µs. The booster of the schematic couples
+       the tail gates to the inputs in the same way, and its slow term
+       holds the settling of every corner at 5.0 µs to 7.9 µs against the
+       limit of 250 ns.
+     - serious
+     - The settle testbench holds the phase for 20 µs and prints no figure
+       when the output leaves the band in the second half of the phase.
+       The booster issue judges its candidates on the settling.
+     - ``bench_settle-2.1`` to ``-2.3``: a model with a slow term of 0.2 %
+       and 2.5 µs prints no figure within a phase of 5 µs and 7.07 µs,
+       the figure of the model's equations, within a phase of 40 µs. The
+       settle stretch row, missed on the schematic.
+   * - W13. CMFB kicks on the differential output
+     - With the outputs held 0.6 V apart, each edge of the CMFB clocks
+       moves the differential output of the schematic by up to 7.4 mV at
+       tt, because the capacitor that connects to OUTP and the one that
+       connects to OUTN were charged at VCM, and the output takes 228 ns
+       of each 250 ns half period to return within 1/8192 of a 1.2 V step
+       of its value at the end of the half period. A settling figure read
+       against a constant final value would never settle.
+     - moderate
+     - The settle testbench reads the error against the output of the last
+       clock period at the same phase of the clock, so the kicks, which
+       repeat each period, are not taken for settling of the step, and the
+       figure is the step's own. The kicks stay a property of the block
+       that the booster issue and the datasheet must state.
+     - ``bench_settle-3.3`` and ``-3.4``: a model with a kick of 5 mV every
+       clock period reads the settling of its step, 361 ns, while its
+       output moves by more than ten times the band.

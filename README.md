@@ -20,8 +20,10 @@ The OTA is sized from gm/ID tables of both 5 V devices (`sizing/tables/`, writte
 Its schematic is drawn in xschem under `schematic/`, and `make netlist/ota_classab.spice`
 writes the netlist that `signoff run signoff/ota.toml` simulates with the testbenches under
 `benches/`: ac and noise with the clocks held, slew in unity feedback with a 1 V differential
-step, and quiescent with the CMFB clocks running after 2 µs of power-down. Each runs with BOOST
-high and low and prints the worse figure. The OTA sizing page in `doc/` gives the tables, the
+step, and quiescent, offset and settle with the CMFB clocks running after 2 µs of power-down.
+Settle runs a switched-capacitor gain stage of feedback factor 1/2 with BOOST high; the others
+run with BOOST high and low and print the worse figure. `make mc SAMPLES=300` runs every
+mismatch row over 300 samples outside CI and writes its report to `runs/`. The OTA sizing page in `doc/` gives the tables, the
 study of both candidate topologies, the design and the predicted figures beside those of the
 schematic. The OTA has no layout yet and the POR is not built yet. Every part of the plan that is
 not built yet, and every row that the schematic misses, is listed in `signoff/pending`.
@@ -57,7 +59,8 @@ make test
 
 `make` builds every layout into `build/mag/`, writes the netlists into `netlist/`, and runs
 `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/por.toml`.
-`make test` runs the tcltest suites under `tests/` and ends with the line `N passed, N failed`.
+`make test` runs the tcltest suites under `tests/`, side by side, at most one a core, and ends
+with the line `N passed, N failed`.
 `make check-gmid` runs the cross-check and the column checks of the gm/ID tables, and
 `make check-noise` the noise formula check of the OTA schematic. `.ci/run` installs what is
 missing, runs `make test` and `make signoff`, and prints `signoff/pending`, the stretch rows that
