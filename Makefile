@@ -10,7 +10,7 @@ XSCHEM = xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1' --tcl 
 CONFIGS = primitives ota por
 SIGNOFF_RUNS = $(CONFIGS:%=build/signoff-%.out)
 
-.PHONY: all layout netlists test signoff mc mc-report print-pdk-root check-centroid check-rings check-gmid check-noise tables sizes clean
+.PHONY: all layout netlists test signoff mc mc-report print-pdk-root check-centroid check-rings check-gmid check-noise check-pd tables sizes clean
 
 all: layout netlists signoff
 
@@ -63,6 +63,9 @@ check-gmid:
 check-noise: netlist/ota_classab.spice
 	tclsh checks/noise_formula.tcl --corner tt
 	tclsh checks/noise_formula.tcl --corner ss_hot
+
+check-pd: netlist/ota_classab.spice
+	tclsh checks/pd_state.tcl
 
 check-rings: layout
 	tclsh checks/ringnets.tcl build/mag/gr_*.mag

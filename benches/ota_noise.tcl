@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks text.tcl]
+
 namespace eval noise {
     variable spot 1e5
     variable floor_limit 1e6
@@ -6,18 +8,12 @@ namespace eval noise {
     variable cm_bound_mv 5
 }
 
-proc noise::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
 # the vectors of an ascii raw file of a noise spectrum, as a dict of name and values
 proc noise::read_spectrum {path} {
     if {![file readable $path]} {
         error "no spectrum $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [text::slurp $path]
 
     set marker [string first "\nValues:\n" $text]
     if {$marker < 0} {
@@ -68,7 +64,7 @@ proc noise::read_spectrum {path} {
         incr position
         foreach name $names {
             set value [lindex $tokens $position]
-            if {![number $value]} {
+            if {![text::number $value]} {
                 error "$path has '$value' in $name at point $point"
             }
             dict lappend columns $name [expr {double($value)}]
@@ -179,7 +175,7 @@ proc noise::read_cm {path} {
     set handle [open $path]
     set text [string trim [read $handle]]
     close $handle
-    if {![regexp {^cm_op_mv = (\S+)$} $text -> value] || ![number $value]} {
+    if {![regexp {^cm_op_mv = (\S+)$} $text -> value] || ![text::number $value]} {
         error "$path holds '$text', not one line cm_op_mv = NUMBER"
     }
     return [expr {double($value)}]
@@ -234,15 +230,4 @@ proc noise::main {folder} {
     }
 }
 
-if {[llength $argv]} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    puts stderr "usage: tclsh benches/ota_noise.tcl FOLDER, or with SIGNOFF_DIR set"
-    exit 1
-}
-if {[catch {noise::main $folder} message]} {
-    puts stderr "ota_noise: $message"
-    exit 1
-}
+text::post ota_noise noise::main $argv

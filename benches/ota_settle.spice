@@ -14,8 +14,8 @@ settling of ota_classab as a switched-capacitor gain stage of feedback factor 1/
 
 * The band of 1/8192 of the step is 0.15 mV, and where a slow term crosses it 1 uV moves the
 * figure by about 10 ns, so the output is integrated at reltol 1e-6 with a largest step of
-* 0.2 ns. At tt that read 6366.5 ns against 6368.2 ns at 1e-7 and 0.05 ns, and 6356.7 ns at
-* 1e-5 and 2 ns (Settling and offset runs, 22 December 2026).
+* 0.2 ns. At tt that read 6366.5 ns against 6367.8 ns at 1e-7 and 0.02 ns, 0.5 % of the limit,
+* and 6356.7 ns at 1e-5 and 2 ns (Settling and offset runs, 22 December 2026).
 .options reltol=1e-6
 
 .csparam vstep={vstep}

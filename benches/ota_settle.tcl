@@ -1,30 +1,18 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks text.tcl]
+
 namespace eval settle {
     variable accuracy 8192
 }
 
-proc settle::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
-proc settle::slurp {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # tstart, tamp, tclk and ideal from the one line the deck writes
 proc settle::read_setup {path} {
-    set text [string trim [slurp $path]]
+    set text [string trim [text::slurp $path]]
     set pattern {^tstart = (\S+), tamp = (\S+), tclk = (\S+), ideal = (\S+)$}
     if {![regexp $pattern $text -> tstart tamp tclk ideal]} {
         error "$path holds '$text', not the timing of the phase"
     }
     foreach value [list $tstart $tamp $tclk $ideal] {
-        if {![number $value]} {
+        if {![text::number $value]} {
             error "$path holds '$value' where a number belongs"
         }
     }
@@ -47,13 +35,13 @@ proc settle::read_wave {path} {
     set values {}
     set previous -Inf
     set index 0
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [text::slurp $path] \n] {
         incr index
         if {[string trim $line] eq ""} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![number [lindex $fields 0]] || ![number [lindex $fields 1]]} {
+        if {[llength $fields] != 2 || ![text::number [lindex $fields 0]] || ![text::number [lindex $fields 1]]} {
             error "$path line $index is '$line', not a time and a value"
         }
         lassign $fields time value
@@ -163,15 +151,4 @@ proc settle::main {folder} {
     }
 }
 
-if {[llength $argv]} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    puts stderr "usage: tclsh benches/ota_settle.tcl FOLDER, or with SIGNOFF_DIR set"
-    exit 1
-}
-if {[catch {settle::main $folder} message]} {
-    puts stderr "ota_settle: $message"
-    exit 1
-}
+text::post ota_settle settle::main $argv

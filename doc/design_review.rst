@@ -15,7 +15,8 @@ fourth, the OTA schematic and its ac and noise testbenches, and W10 and W11
 of the first part of the fifth, the slew and quiescent testbenches. V1 and
 U2 are described in Design review of the plan, Review of the fourth
 revision, and T4 in its Review of the third revision. W12 is a finding of
-the repair of V1, and W13 and W14 of the settling and offset testbenches.
+the repair of V1, W13 of the settling testbench, and W14 of the check of
+the power-down state.
 
 The steps are those of the architecture, Order of work. The project is in
 step 5, so the covering tests of the layouts and of the POR are not built
@@ -657,3 +658,50 @@ schematic misses the row).
      - ``bench_settle-3.3`` and ``-3.4``: a model with a kick of 5 mV every
        clock period reads the settling of its step, 361 ns, while its
        output moves by more than ten times the band.
+   * - U1. Power-down could not keep the coupling charge
+     - In a state that draws no current every capacitor node sits at a rail
+       or at VCM, and a floated node leaks away within milliseconds at
+       125 °C while the POR holds PD for up to 10 ms, so a check that each
+       capacitor keeps its operating charge could never pass.
+     - serious
+     - Power-down drives every node. ``checks/pd_state.tcl`` (``make
+       check-pd``) finds the operating point with PD high at every corner
+       four times, as it is, with gmin a thousand times smaller and from
+       nodesets at each rail, fails a node that moves by more than 10 mV
+       and a device or resistor that carries more than 10 nA, a tenth of
+       the leakage row. The power-down testbench and the wake row are not
+       built yet.
+     - ``pd_state-1.1`` to ``-2.5`` in ``tests/pd_state.test`` tell a node
+       between two reverse-biased diodes from one on 1 MΩ to a rail, fail
+       a load of 0.95 nA against a bound of 0.9 nA and pass it against
+       1 nA, and fail a missing netlist, an unknown corner and a garbled
+       value. ``pd_state-3.1`` runs the schematic at every corner and is a
+       listed miss (W14).
+   * - W14. Floating nodes of the schematic in power-down
+     - With PD high, the sources of the NMOS cascodes (``xcore.s5`` and
+       ``s6``), which lie between two devices that are both off, moved by
+       20 mV to 115 mV when gmin was a thousand times smaller at tt and the
+       cold corners, and the middle nodes of the CMFB clock gates
+       (``xcmfb.na`` and ``nb``) by 37 mV to 205 mV. At the hot corners the
+       leakage drives them. The supply current was 82 pA to 1.49 nA and no
+       device carried more than 1.92 nA (the power-down pull-down of
+       ``vctrl`` at ff_hot).
+     - serious
+     - Not fixed yet. The nodes need a pull-down that PD turns on, or a
+       cascode gate that PD turns on so that the outputs, held at VCM,
+       drive the sources.
+     - ``pd_state-3.1``, listed in ``tests/known-misses.txt``, and the
+       figures in Settling and offset runs, 22 December 2026.
+   * - U3. The POR could report a good supply below the OTA's headroom
+     - With VCM at 1.2 V the sizing estimated that the OTA needs about
+       2.65 V at ss_cold, while the locked falling threshold of the POR
+       may be as low as 2.35 V, so during a sag to 2.5 V RESET would read
+       good with the tail in triode.
+     - serious
+     - The lowest working supply of the schematic is measured at every
+       corner: 2.00 V at ff_hot to 2.50 V at ss_cold, set by the output
+       common mode. The POR's falling threshold is to be set above 2.50 V
+       with margin when the POR is designed. The crossings are not run
+       yet.
+     - The table in the OTA sizing page, Lowest working supply, and
+       Settling and offset runs, 22 December 2026.

@@ -45,8 +45,10 @@ tt against the tolerances of the run:
 | 1e-6 | 0.2 ns | 6366.5 | 136 s |
 | 1e-7 | 0.1 ns | 6367.4 | 240 s |
 | 1e-7 | 0.05 ns | 6368.2 | 435 s |
+| 1e-7 | 0.02 ns | 6367.8 | 1028 s |
 
-The testbench runs at 1e-6 and 0.2 ns. At ss_hot the figure was 7891.8 ns at 1e-5 and 2 ns and
+The testbench runs at 1e-6 and 0.2 ns, and reltol and the largest step ten times smaller moved
+the figure by 1.3 ns, 0.5 % of the limit. At ss_hot the figure was 7891.8 ns at 1e-5 and 2 ns and
 7896.0 ns at 1e-6 and 0.2 ns. Where the slow term crosses the band of 0.15 mV, its slope is about
 0.1 mV/µs, so 1 µV of the waveform moves the figure by about 10 ns.
 
@@ -70,9 +72,79 @@ runs, and a least-squares fit of the 30 offsets to them gave coefficients of 1.0
 with a residual of 11 µV. The pair's draws in those samples have a sample sigma of 2.01 mV
 against the expected 1.55 mV, and the formula on those draws gives 2.12 mV.
 
-## Tests
+## Mismatch over 300 samples
 
-`make test` ran its suites side by side on eight cores, while other runs loaded the machine, in
-71 s: 666 passed, 0 failed, 2 listed misses. One suite after another, the same count of suites
-took 317 s of CI on two cores (Servo repair runs, 22 December 2026), and on eight cores, with
-other work on the machine, 766 s of a CI of 28 min 49 s (the figure the issue gives).
+`make mc SAMPLES=300 MC_JOBS=5` ran every mismatch row over samples 1 to 300 on five cores, while
+other runs used the rest of the machine, in 4579 s, and wrote Mismatch rows over 300 samples:
+
+| row | corner | worst | where | yield |
+|---|---|---|---|---|
+| gain_mc | tt | 65.62 dB | sample 162 | 100.0 % |
+| gbw_mc | tt | 6.455 MHz | sample 2 | 100.0 % |
+| pm_mc | tt | 81.95° | 1 pF, sample 162 | 100.0 % |
+| vocm_mc | tt | 51.15 mV | sample 252 | 99.7 % |
+| gbw_mc_ss_hot | ss_hot | 5.28 MHz | sample 2 | 85.7 % |
+| slew_mc_ss_hot | ss_hot | 4.653 V/µs | sample 2 | 0.0 % |
+| iq_mc_ff_hot | ff_hot | 30.88 µA | sample 162 | 98.7 % |
+| offset | tt | sigma 1.75 mV, from −4.58 mV to +5.40 mV | | |
+
+The vocm_mc and iq_mc_ff_hot rows, met by the 30 samples of the sign-off, each fail in samples
+beyond the thirtieth: one sample of vocm_mc and four of iq_mc_ff_hot. The offset sigma of
+1.75 mV lies 6.5 % above the hand figure of 1.64 mV.
+
+## Power-down state
+
+`tclsh checks/pd_state.tcl` on the schematic, at the seven corners' process, temperature and
+supply, with PD high, PHI1 high, BOOST high and IBIAS left to the block, took 170 s on one core
+for 28 operating points. It failed at tt and the cold corners (design review, W14):
+
+| corner | supply current | largest device current | floating nodes, largest move |
+|---|---|---|---|
+| tt | 98.9 pA | 12.1 pA | s5, s6 115 mV; na 37 mV |
+| tt_cold | 94.4 pA | 8.2 pA | na 178 mV; nb 64 mV; s5, s6 31 mV |
+| tt_hot | 659 pA | 804 pA | none, largest move 0.75 mV |
+| ss_cold | 82.3 pA | 7.3 pA | na 205 mV; nb 60 mV; s5, s6 20 mV |
+| ss_hot | 333 pA | 338 pA | none, largest move 1.7 mV |
+| ff_cold | 107 pA | 9.3 pA | na 139 mV; nb 56 mV; s5, s6 43 mV |
+| ff_hot | 1.49 nA | 1.92 nA | none, largest move 1.9 mV |
+
+s5 and s6 are `xcore.s5` and `xcore.s6`, na and nb `xcmfb.na` and `xcmfb.nb`, and every move
+was in the run with gmin a thousand times smaller. The kit's resistor and capacitor corners are
+not applied in this check, which loads the process section only.
+
+## Lowest working supply
+
+Scratch copies of the ac and quiescent testbenches with the supply as a parameter were run with
+`signoff sim` at each corner's process and temperature from 3.30 V down in steps of 50 mV, each
+scan stopping at its first failure: 164 steps of one ac and one quiescent run, 328 runs in
+1569 s with three at a time on one core each, after two runs at tt and 3.30 V that reproduced
+the committed figures (66.518 dB, 26.119 µA, 27.2 mV). The table is in the OTA sizing page,
+Lowest working supply: 2.00 V at ff_hot to 2.50 V at ss_cold, set by the output common mode at
+every corner. The gain never failed, least 53.0 dB at ff_hot and 1.95 V.
+
+## Tests and CI
+
+`make test` ran its suites side by side, at most one a core. On eight cores, with other runs
+loading the machine, it took 71 s for 666 passed, 0 failed and 2 listed misses, and 104 s for
+683 passed once the report tests were in.
+
+`bash .ci/run` in a fresh clone of commit c2d4a88 with a copy of the shared folder beside it,
+HOME unset, CI=true and two cores (taskset) ended with exit status 0 in 1985 s: make test 195 s
+with 683 passed, 0 failed and 2 listed misses, two suites at a time, and make signoff 1787 s
+with primitives, ota and por all SIGNOFF OPEN. The CI of commit 6f7a7a6 on the same two cores
+ran make test one suite after another in 317 s for 638 tests (Servo repair runs, 22 December
+2026), and the CI that the issue names took 766 s for make test on eight cores, one suite after
+another, of 28 min 49 s. The testbench runs of the ota configuration took, added over their runs
+on one core each:
+
+| testbench | runs | time |
+|---|---|---|
+| ac | 141 | 155.9 s |
+| noise | 7 | 8.5 s |
+| slew | 37 | 184.2 s |
+| quiescent | 67 | 1552.6 s |
+| settle | 7 | 860.7 s |
+| offset | 30 | 527.4 s |
+
+The sign-off printed the stretch rows settle, missed with 7896 ns at ss_hot (5012 ns to 7896 ns
+over the corners), and offset, met with a sigma of 2.17 mV over 30 samples at tt.
