@@ -23,7 +23,9 @@ writes the netlist that `signoff run signoff/ota.toml` simulates with the testbe
 step, and quiescent, offset and settle with the CMFB clocks running after 2 µs of power-down.
 Settle runs a switched-capacitor gain stage of feedback factor 1/2 with BOOST high; the others
 run with BOOST high and low and print the worse figure. `make mc SAMPLES=300` runs every
-mismatch row over 300 samples outside CI and writes its report to `runs/`. The OTA sizing page in `doc/` gives the tables, the
+mismatch row over 300 samples outside CI and writes its report to `runs/`, `make crossings`
+runs the ac testbench at the crossing corners of `signoff/ota_crossings.toml`, and `make
+check-pd` checks the power-down state at every corner. The OTA sizing page in `doc/` gives the tables, the
 study of both candidate topologies, the design and the predicted figures beside those of the
 schematic. The OTA has no layout yet and the POR is not built yet. Every part of the plan that is
 not built yet, and every row that the schematic misses, is listed in `signoff/pending`.

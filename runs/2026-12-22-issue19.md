@@ -122,6 +122,14 @@ the committed figures (66.518 dB, 26.119 µA, 27.2 mV). The table is in the OTA 
 Lowest working supply: 2.00 V at ff_hot to 2.50 V at ss_cold, set by the output common mode at
 every corner. The gain never failed, least 53.0 dB at ff_hot and 1.95 V.
 
+## Crossings
+
+`make crossings` ran the ac testbench on the schematic at the six crossings of
+`signoff/ota_crossings.toml`, at 2.50 V, the highest of the lowest working supplies, and at
+3.0 V for ff at 125 °C, in 25 s on one core, and wrote Crossings of the OTA. Gain, gbw and pm
+were met at every crossing, least 59.16 dB and 6.41 MHz for ff at 125 °C and 3.0 V and 82.18° at
+sf with 1 pF.
+
 ## Tests and CI
 
 `make test` ran its suites side by side, at most one a core. On eight cores, with other runs
