@@ -705,3 +705,20 @@ schematic misses the row).
        yet.
      - The table in the OTA sizing page, Lowest working supply, and
        Settling and offset runs, 22 December 2026.
+   * - T3. Power-down lost the booster's charge
+     - The booster capacitors were pulled to VDD in power-down and
+       recovered through megohm resistors, so the supply current reached
+       10 % of its quiescent value only about 10 µs after PD fell, against
+       the wake row of 5 µs, while an instantaneous reading of the current
+       at a clock edge would have printed about 0.01 µs.
+     - serious
+     - ``benches/ota_pd.spice`` reads the supply current and the output
+       common mode as means over whole clock periods in both BOOST modes,
+       from the power-down operating point. The schematic wakes in 9.5 µs
+       at ss_cold with BOOST high, against 5.5 µs with BOOST low, and the
+       wake row stays missed until the booster issue adds a wake assist.
+     - ``bench_clocked-pd-*`` in ``tests/bench_clocked.test``: a model
+       whose current rises with a set time constant and carries pulses of
+       ±200 µA at every clock edge reads the hand wakes of 4.5 µs and
+       7.0 µs in either mode order, and a wake that has not ended prints
+       no figure. The wake stretch row.

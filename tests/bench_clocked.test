@@ -4,6 +4,7 @@ namespace eval bench_clocked {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable slew [file join $root benches ota_slew.spice]
     variable quiescent [file join $root benches ota_quiescent.spice]
+    variable pd [file join $root benches ota_pd.spice]
     variable netlist [file join $root netlist ota_classab.spice]
     variable cases [file join $root tests cases ota]
     variable work [file join $root build tests bench_clocked]
@@ -150,6 +151,36 @@ tcltest::test bench_clocked-servo-garbled {a cm_start_mv of nan is refused} -bod
     set output [bench_clocked::output $bench_clocked::slew slew_leaky_vctrl.spice]
     bench_figure [regsub {cm_start_mv = \S+} $output {cm_start_mv = nan}] cm_start_mv
 } -returnCodes error -result {cm_start_mv is not a number: nan}
+
+# the power-down testbench on a model with a wake set by hand, hand figures in
+# tests/cases/ota/pd_model.spice
+
+foreach {index parameters name value} {
+    1 {} twake_us 4.5
+    2 {} ileak_na 50
+    3 {ileak_high 20n ileak_low 50n tau_high 1u tau_low 2u} twake_us 4.5
+    4 {ileak_high 20n ileak_low 50n tau_high 1u tau_low 2u} ileak_na 50
+    5 {cm0 0.5} twake_us 7.0
+} {
+    tcltest::test bench_clocked-pd-$index "$name of the model with {$parameters} is $value" -body {
+        bench_clocked::figure $bench_clocked::pd pd_model.spice $name $parameters
+    } -match within -result [bench_clocked::band $value 0.005]
+}
+
+tcltest::test bench_clocked-pd-never {a wake that has not ended within the run prints no twake_us and says so} -body {
+    set output [bench_clocked::output $bench_clocked::pd pd_model.spice {tau_high 100u}]
+    list [catch {bench_figure $output twake_us}] [regexp {boost 1: .*not awake within 80 periods} $output]
+} -result {1 1}
+
+tcltest::test bench_clocked-pd-garbled {a twake_us of nan is refused} -body {
+    set output [bench_clocked::output $bench_clocked::pd pd_model.spice]
+    bench_figure [regsub {twake_us = \S+} $output {twake_us = nan}] twake_us
+} -returnCodes error -result {twake_us is not a number: nan}
+
+tcltest::test bench_clocked-pd-missing {a missing ileak_na line is refused} -body {
+    set output [bench_clocked::output $bench_clocked::pd pd_model.spice]
+    bench_figure [regsub {ileak_na = \S+\n} $output {}] ileak_na
+} -returnCodes error -result {no ileak_na line in the output}
 
 # the quiescent testbench on models with a known supply current and common mode
 

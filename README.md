@@ -20,7 +20,7 @@ The OTA is sized from gm/ID tables of both 5 V devices (`sizing/tables/`, writte
 Its schematic is drawn in xschem under `schematic/`, and `make netlist/ota_classab.spice`
 writes the netlist that `signoff run signoff/ota.toml` simulates with the testbenches under
 `benches/`: ac and noise with the clocks held, slew in unity feedback with a 1 V differential
-step, and quiescent, offset and settle with the CMFB clocks running after 2 µs of power-down.
+step, and quiescent, offset, settle and pd with the CMFB clocks running after power-down.
 Settle runs a switched-capacitor gain stage of feedback factor 1/2 with BOOST high; the others
 run with BOOST high and low and print the worse figure. `make mc SAMPLES=300` runs every
 mismatch row over 300 samples outside CI and writes its report to `runs/`, `make crossings`

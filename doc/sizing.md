@@ -470,6 +470,15 @@ was not run. It would move the inputs, which follow the output common mode in fe
 and give the PMOS tail and input pair more room under VDD, and it would take the same room from
 the NMOS cascodes and sources under the outputs.
 
+## Power-down
+
+With PD high and the clocks running the supply current of the schematic is 0.11 nA to 3.03 nA
+(ff_hot) against the stretch limit of 100 nA, and after PD falls the supply current and the
+output common mode, as means over whole clock periods, settle in 6.0 µs to 9.5 µs with BOOST high
+(ss_cold) and 3.5 µs to 5.5 µs with BOOST low, against the stretch limit of 5 µs. At ff_cold with
+BOOST high the common mode stays more than 50 mV from VCM, as in the vocm row, and no wake is
+read. These figures are in Settling and offset runs, 22 December 2026.
+
 ## Noise formula check
 
 `checks/noise_formula.tcl` (`make check-noise`) runs the noise testbench's set-up on the

@@ -112,6 +112,32 @@ s5 and s6 are `xcore.s5` and `xcore.s6`, na and nb `xcmfb.na` and `xcmfb.nb`, an
 was in the run with gmin a thousand times smaller. The kit's resistor and capacitor corners are
 not applied in this check, which loads the process section only.
 
+## Power-down testbench
+
+`benches/ota_pd.spice` holds PD high for 4 µs with the clocks running, then releases it with the
+IBIAS source, and runs 80 clock periods in each BOOST mode. `signoff sim` read, one run on one
+core each:
+
+| corner | leakage, worse mode | wake, BOOST high | wake, BOOST low | time |
+|---|---|---|---|---|
+| tt | 0.123 nA | 8.0 µs | 4.5 µs | 60 s |
+| tt_cold | 0.109 nA | 8.0 µs | 4.5 µs | 54 s |
+| tt_hot | 1.27 nA | 7.5 µs | 4.5 µs | 49 s |
+| ss_cold | 0.107 nA | 9.5 µs | 5.5 µs | 49 s |
+| ss_hot | 0.533 nA | 9.0 µs | 5.0 µs | 43 s |
+| ff_cold | 0.163 nA | not awake | 4.0 µs | 57 s |
+| ff_hot | 3.03 nA | 6.0 µs | 3.5 µs | 44 s |
+
+The pd_leakage stretch row of 100 nA is met with 3.03 nA at ff_hot. The wake stretch row of 5 µs
+is missed, 9.5 µs at ss_cold, and at ff_cold with BOOST high the mean output common mode stays
+more than 50 mV from VCM, as the vocm row is missed there, so the wake never ends and no figure
+is printed. The quiescent testbench's windows of 10 periods, of which the slowest wake takes
+the first two, leave eight to spare at every corner; the wake of the mismatch samples was not
+run. The output common mode leaves VCM by about 0.48 V within a few nanoseconds of each rising edge
+of PHI1 at tt (the largest instantaneous excursion of every period of the tt run, 11 ns after
+the period starts), so the testbench reads the common mode as a mean over each period. The drift of the output common mode with the clocks stopped (design review, U4) was
+not run.
+
 ## Lowest working supply
 
 Scratch copies of the ac and quiescent testbenches with the supply as a parameter were run with
