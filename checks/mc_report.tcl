@@ -2,51 +2,43 @@
 # LIMITS, read from the values.csv that signoff sim wrote in FOLDER/BENCH-CORNER/spec
 package require csv
 source [file join [file dirname [file normalize [info script]]] text.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing size_ota.tcl]
 
 namespace eval mc {}
 
 # the rows of the specification that have samples, each a dict of its keys
-# The limits file is read as far as its [[spec]] tables go: one key = value a line, strings,
-# numbers, lists of strings and the table of the at key.
+# Each [[spec]] table of the limits file holds one key = value a line: strings, numbers, lists of
+# strings and the table of the at key.
 proc mc::rows {path} {
     set rows {}
-    set inside 0
-    set number 0
-    foreach line [split [text::slurp $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[string index $line 0] eq "\["} {
-            if {$inside} {
-                lappend rows $row
+    set index 0
+    foreach block [sizing::blocks $path spec] {
+        incr index
+        set row [dict create]
+        set number 0
+        foreach line [split $block \n] {
+            incr number
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} {
+                continue
             }
-            set inside [expr {$line eq "\[\[spec\]\]"}]
-            set row [dict create]
-            continue
+            if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+                error "$path, spec block $index, line $number: not a key and a value: $line"
+            }
+            if {[regexp {^"(.*)"$} $value -> text]} {
+                dict set row $key $text
+            } elseif {[text::number $value]} {
+                dict set row $key $value
+            } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
+                dict set row $key [regexp -all -inline {[^\s",]+} $items]
+            } elseif {$key eq "at" && [regexp {^\{\s*(\w+)\s*=\s*\[(.*)\]\s*\}$} $value -> name items]} {
+                dict set row at [regexp -all -inline {[^\s",]+} $items]
+            } elseif {$value eq "true" || $value eq "false"} {
+                dict set row $key $value
+            } else {
+                error "$path, spec block $index, line $number: cannot read the value of $key: $value"
+            }
         }
-        if {!$inside} {
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            error "$path line $number: not a key and a value: $line"
-        }
-        if {[regexp {^"(.*)"$} $value -> text]} {
-            dict set row $key $text
-        } elseif {[text::number $value]} {
-            dict set row $key $value
-        } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
-            dict set row $key [regexp -all -inline {[^\s",]+} $items]
-        } elseif {$key eq "at" && [regexp {^\{\s*(\w+)\s*=\s*\[(.*)\]\s*\}$} $value -> name items]} {
-            dict set row at [regexp -all -inline {[^\s",]+} $items]
-        } elseif {$value eq "true" || $value eq "false"} {
-            dict set row $key $value
-        } else {
-            error "$path line $number: cannot read the value of $key: $value"
-        }
-    }
-    if {$inside} {
         lappend rows $row
     }
     set sampled {}

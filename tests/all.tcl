@@ -18,7 +18,7 @@ array set outputs {}
 array set seconds {}
 
 proc start_suite {name} {
-    global here root running started channels
+    global here root running started
     set folder [file join $root build tests run [file rootname $name]]
     file mkdir $folder
     set previous [pwd]

@@ -140,7 +140,7 @@ tcltest::test mc_report-3.5 {a limits file with a line that is no key and value 
     puts $handle "\[\[spec\]\]\nname = \"gain_mc\"\nsamples 3"
     close $handle
     lassign [mc_report::report broken-limits $mc_report::good $path] code output
-    list $code [string match {*line 3: not a key and a value: samples 3*} $output]
+    list $code [string match {*broken.toml, spec block 1, line 3: not a key and a value: samples 3*} $output]
 } -result {1 1}
 
 tcltest::test mc_report-3.6 {the report without its arguments fails} -body {
