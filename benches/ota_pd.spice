@@ -7,12 +7,14 @@ power-down leakage and wake-up of ota_classab with the CMFB clocks running, BOOS
 .param tpd=4u
 .param periods=80
 .param feedback=0.1
+.param tdrift=20u
 
 .options reltol=1e-5
 
 .csparam tclk={tclk}
 .csparam tpd={tpd}
 .csparam periods={periods}
+.csparam tdrift={tdrift}
 
 * supply, bias and logic
 * PD is high for tpd and then falls. The IBIAS source stops with PD, as the bias generator of the
@@ -21,8 +23,13 @@ Vdd vdd 0 {vdd}
 Vcm vcm 0 1.2
 Ibias vdd ibias pwl(0 0 {tpd} 0 {tpd + tedge} 1u)
 Vpd pd 0 pwl(0 {vdd} {tpd} {vdd} {tpd + tedge} 0)
-Vphi1 phi1 0 pulse(0 {vdd} {tgap} {tedge} {tedge} {tclk / 2 - 2 * tgap - 2 * tedge} {tclk})
-Vphi2 phi2 0 pulse(0 {vdd} {tclk / 2 + tgap} {tedge} {tedge} {tclk / 2 - 2 * tgap - 2 * tedge} {tclk})
+* In the run with BOOST high both clocks stop after the last period, at a time when both are
+* low, and the run goes on for tdrift with PD low (design review U4).
+Vphi1r phi1r 0 pulse(0 {vdd} {tgap} {tedge} {tedge} {tclk / 2 - 2 * tgap - 2 * tedge} {tclk})
+Vphi2r phi2r 0 pulse(0 {vdd} {tclk / 2 + tgap} {tedge} {tedge} {tclk / 2 - 2 * tgap - 2 * tedge} {tclk})
+Vrun run 0 pwl(0 1 {tpd + periods * tclk} 1 {tpd + periods * tclk + tedge} 0)
+Bphi1 phi1 0 v = v(phi1r) * v(run)
+Bphi2 phi2 0 v = v(phi2r) * v(run)
 Vboost boost 0 {vdd}
 
 Xdut vdd 0 inp inn outp outn vcm ibias phi1 phi2 boost pd ota_classab
@@ -51,7 +58,12 @@ foreach boost 1 0
   if $boost = 0
     alter @vboost[dc] = 0
   end
-  tran 1n $&stop_at 0 10n
+  if $boost = 1
+    let tran_to = stop_at + tdrift + tclk / 10
+  else
+    let tran_to = stop_at
+  end
+  tran 1n $&tran_to 0 10n
   let supply = -vdd#branch
   let cm = (v(outp) + v(outn)) / 2 - v(vcm)
   meas tran leak avg supply from=$&leak_from to=$&tpd
@@ -72,6 +84,16 @@ foreach boost 1 0
   end
 
   let wake = (last_bad + 1) * tclk
+  * information (U4): the common mode tdrift after the clocks stopped, less its mean over the
+  * last clock period before they stopped
+  if $boost = 1
+    let drift_end = stop_at + tdrift
+    let period_from = stop_at - tclk
+    meas tran cm_stop avg cm from=$&period_from to=$&stop_at
+    meas tran cm_end find cm at=$&drift_end
+    let drift_mv = 1e3 * (cm_end - cm_stop)
+    set cm_drift = "$&drift_mv"
+  end
   set leak_{$boost} = "$&leak"
   if last_bad < periods - 10 & abs(quiescent - quiescent_before) <= 0.005 * quiescent
     echo "boost $boost: leakage $&leak A, quiescent $&quiescent A, awake after $&wake s"
@@ -88,6 +110,8 @@ if 1e9 * $leak_0 > ileak_na
   let ileak_na = 1e9 * $leak_0
 end
 echo "ileak_na = $&ileak_na"
+let cm_drift_mv = $cm_drift
+echo "cm_drift_mv = $&cm_drift_mv"
 if $wake_1 >= 0 & $wake_0 >= 0
   let twake_us = 1e6 * $wake_1
   if 1e6 * $wake_0 > twake_us

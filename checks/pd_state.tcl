@@ -11,6 +11,10 @@ namespace eval pd_state {
     variable variants {plain gmin low high}
 }
 
+# A device fully on with no current to carry (the input pair in power-down: about 0.1 S) reads
+# its conductance times the error of its node voltages, which reached 93 nA at ss_cold with
+# ngspice's defaults (reltol 1e-3, vntol 1 uV); with reltol 1e-6 and vntol 0.1 nV the device of
+# tests/cases/pd/on_switch.spice reads 4.8 pA in place of 3.5 nA at ss_hot.
 # The deck holds PD high with the clocks in one phase, BOOST high, the inputs at VCM and IBIAS
 # left to the block, as the bias generator of the interface stops with PD. The variant finds
 # the operating point again with gmin a thousand times smaller or from nodesets at each rail.
@@ -28,7 +32,7 @@ proc pd_state::deck {netlist process temp vdd variant nodes} {
         "Vinp inp vcm 0" \
         "Vinn inn vcm 0" \
         "Xdut vdd 0 inp inn outp outn vcm ibias phi1 phi2 boost pd ota_classab" \
-        ".options savecurrents"]
+        ".options savecurrents reltol=1e-6 vntol=1e-10"]
     switch -- $variant {
         plain {}
         gmin {lappend lines ".options gmin=1e-15"}

@@ -16,7 +16,9 @@ of the first part of the fifth, the slew and quiescent testbenches. V1 and
 U2 are described in Design review of the plan, Review of the fourth
 revision, and T4 in its Review of the third revision. W12 is a finding of
 the repair of V1, W13 of the settling testbench, and W14 of the check of
-the power-down state.
+the power-down state. T3, U1, U3 and U4 are described in Design review of
+the plan, Review of the third revision (T3) and Review of the fourth
+revision.
 
 The steps are those of the architecture, Order of work. The project is in
 step 5, so the covering tests of the layouts and of the POR are not built
@@ -669,14 +671,16 @@ schematic misses the row).
        four times, as it is, with gmin a thousand times smaller and from
        nodesets at each rail, fails a node that moves by more than 10 mV
        and a device or resistor that carries more than 10 nA, a tenth of
-       the leakage row. The power-down testbench and the wake row are not
-       built yet.
+       the leakage row. ``benches/ota_pd.spice`` reads the wake from the
+       power-down operating point (T3).
      - ``pd_state-1.1`` to ``-2.5`` in ``tests/pd_state.test`` tell a node
        between two reverse-biased diodes from one on 1 MΩ to a rail, fail
        a load of 0.95 nA against a bound of 0.9 nA and pass it against
-       1 nA, and fail a missing netlist, an unknown corner and a garbled
-       value. ``pd_state-3.1`` runs the schematic at every corner and is a
-       listed miss (W14).
+       1 nA, read under 0.1 nA in a wide PMOS that is fully on with no
+       current to carry, and fail a missing netlist, an unknown corner and
+       a garbled value. ``pd_state-3.1`` runs the schematic at every corner
+       and passes (W14). The wake stretch row (T3) and the printed drift
+       with the clocks stopped (U4).
    * - W14. Floating nodes of the schematic in power-down
      - With PD high, the sources of the NMOS cascodes (``xcore.s5`` and
        ``s6``), which lie between two devices that are both off, moved by
@@ -687,11 +691,21 @@ schematic misses the row).
        device carried more than 1.92 nA (the power-down pull-down of
        ``vctrl`` at ff_hot).
      - serious
-     - Not fixed yet. The nodes need a pull-down that PD turns on, or a
-       cascode gate that PD turns on so that the outputs, held at VCM,
-       drive the sources.
-     - ``pd_state-3.1``, listed in ``tests/known-misses.txt``, and the
-       figures in Settling and offset runs, 22 December 2026.
+     - PD turns on a pull-down on each cascode source (M11, M12) and on
+       the middle node of each CMFB clock gate (MNA3, MNB3), whose two
+       devices were swapped so that the PD-controlled device lies next to
+       the gate's output and the pull-down cannot fight the gate's
+       pull-up; a PMOS (MS7) that PD turns on holds the tail node at VDD,
+       and through the input pair, which is then on, the pair's drains.
+       A first try with the pull-downs on the old gates drew 164 µA at
+       ff_hot through the gate's pull-up. The check's node voltages are
+       found to 0.1 nV (reltol 1e-6), because at the default tolerances
+       the input pair, fully on with no current to carry, read 93 nA at
+       ss_cold from its 0.1 S times the voltage error. The schematic now
+       passes at every corner: supply current 78 pA to 2.66 nA (ff_hot),
+       no device over 1.92 nA, no node moving by more than 0.29 mV.
+     - ``pd_state-3.1`` and ``pd_state-1.7``, and the figures in
+       Power-down runs, 22 December 2026.
    * - U3. The POR could report a good supply below the OTA's headroom
      - With VCM at 1.2 V the sizing estimated that the OTA needs about
        2.65 V at ss_cold, while the locked falling threshold of the POR
@@ -705,6 +719,22 @@ schematic misses the row).
        yet.
      - The table in the OTA sizing page, Lowest working supply, and
        Settling and offset runs, 22 December 2026.
+   * - U4. With PD low and the clocks stopped the common mode drifts
+     - With both clocks stopped low the switched-capacitor CMFB holds
+       ``vctrl`` by nothing, its loop is open, and the output common mode
+       runs towards a rail: 20 µs after the clocks stopped it stood
+       1523 mV (ss_cold), 1772 mV (tt) and 2071 mV (ff_hot) above its mean
+       of the last clock period, against the vocm row of 50 mV, far more
+       than the 2.4 mV/µs that the plan estimated from the leakage of
+       ``vctrl`` alone.
+     - serious
+     - The clocks must run whenever PD is low, and PD must be raised
+       before they stop, as the OTA's datasheet (draft), Conditions of
+       use, says. The power-down testbench stops both clocks after the
+       wake in its run with BOOST high and prints ``cm_drift_mv`` as
+       information.
+     - ``cm_drift_mv`` of the pd testbench at every corner (Power-down
+       runs, 22 December 2026); no row limits it.
    * - T3. Power-down lost the booster's charge
      - The booster capacitors were pulled to VDD in power-down and
        recovered through megohm resistors, so the supply current reached

@@ -37,6 +37,8 @@ N 50 70 20 70 {lab=IBIAS}
 C {lab_pin.sym} 20 70 0 0 {name=l9 sig_type=std_logic lab=IBIAS}
 N 50 90 20 90 {lab=vctrl}
 C {lab_pin.sym} 20 90 0 0 {name=l10 sig_type=std_logic lab=vctrl}
+N 50 110 20 110 {lab=PD}
+C {lab_pin.sym} 20 110 0 0 {name=l47 sig_type=std_logic lab=PD}
 C {ota_tail.sym} 600 0 0 0 {name=xtail}
 N 500 -70 470 -70 {lab=VDD}
 C {lab_pin.sym} 470 -70 0 0 {name=l11 sig_type=std_logic lab=VDD}

@@ -33,8 +33,8 @@ N 20 -30 20 -50 {lab=P1B}
 C {lab_pin.sym} 20 -50 0 1 {name=l1 sig_type=std_logic lab=P1B}
 N 20 30 20 50 {lab=NA}
 C {lab_pin.sym} 20 50 0 1 {name=l2 sig_type=std_logic lab=NA}
-N -20 0 -50 0 {lab=PHI1}
-C {lab_pin.sym} -50 0 0 0 {name=l3 sig_type=std_logic lab=PHI1}
+N -20 0 -50 0 {lab=PDB}
+C {lab_pin.sym} -50 0 0 0 {name=l3 sig_type=std_logic lab=PDB}
 N 20 0 50 0 {lab=VSS}
 C {lab_pin.sym} 50 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=MNA2
@@ -55,8 +55,8 @@ N 320 -30 320 -50 {lab=NA}
 C {lab_pin.sym} 320 -50 0 1 {name=l5 sig_type=std_logic lab=NA}
 N 320 30 320 50 {lab=VSS}
 C {lab_pin.sym} 320 50 0 1 {name=l6 sig_type=std_logic lab=VSS}
-N 280 0 250 0 {lab=PDB}
-C {lab_pin.sym} 250 0 0 0 {name=l7 sig_type=std_logic lab=PDB}
+N 280 0 250 0 {lab=PHI1}
+C {lab_pin.sym} 250 0 0 0 {name=l7 sig_type=std_logic lab=PHI1}
 N 320 0 350 0 {lab=VSS}
 C {lab_pin.sym} 350 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MPA1
@@ -165,8 +165,8 @@ N 20 230 20 210 {lab=P2B}
 C {lab_pin.sym} 20 210 0 1 {name=l25 sig_type=std_logic lab=P2B}
 N 20 290 20 310 {lab=NB}
 C {lab_pin.sym} 20 310 0 1 {name=l26 sig_type=std_logic lab=NB}
-N -20 260 -50 260 {lab=PHI2}
-C {lab_pin.sym} -50 260 0 0 {name=l27 sig_type=std_logic lab=PHI2}
+N -20 260 -50 260 {lab=PDB}
+C {lab_pin.sym} -50 260 0 0 {name=l27 sig_type=std_logic lab=PDB}
 N 20 260 50 260 {lab=VSS}
 C {lab_pin.sym} 50 260 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 260 0 0 {name=MNB2
@@ -187,8 +187,8 @@ N 320 230 320 210 {lab=NB}
 C {lab_pin.sym} 320 210 0 1 {name=l29 sig_type=std_logic lab=NB}
 N 320 290 320 310 {lab=VSS}
 C {lab_pin.sym} 320 310 0 1 {name=l30 sig_type=std_logic lab=VSS}
-N 280 260 250 260 {lab=PDB}
-C {lab_pin.sym} 250 260 0 0 {name=l31 sig_type=std_logic lab=PDB}
+N 280 260 250 260 {lab=PHI2}
+C {lab_pin.sym} 250 260 0 0 {name=l31 sig_type=std_logic lab=PHI2}
 N 320 260 350 260 {lab=VSS}
 C {lab_pin.sym} 350 260 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 260 0 0 {name=MPB1
@@ -719,3 +719,47 @@ N 1400 2250 1370 2250 {lab=VDD}
 C {lab_pin.sym} 1370 2250 0 0 {name=l175 sig_type=std_logic lab=VDD}
 N 1400 2270 1370 2270 {lab=VSS}
 C {lab_pin.sym} 1370 2270 0 0 {name=l176 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1300 0 0 {name=MNA3
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 20 1270 20 1250 {lab=NA}
+C {lab_pin.sym} 20 1250 0 1 {name=l177 sig_type=std_logic lab=NA}
+N 20 1330 20 1350 {lab=VSS}
+C {lab_pin.sym} 20 1350 0 1 {name=l178 sig_type=std_logic lab=VSS}
+N -20 1300 -50 1300 {lab=PD}
+C {lab_pin.sym} -50 1300 0 0 {name=l179 sig_type=std_logic lab=PD}
+N 20 1300 50 1300 {lab=VSS}
+C {lab_pin.sym} 50 1300 0 1 {name=l180 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1300 0 0 {name=MNB3
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 320 1270 320 1250 {lab=NB}
+C {lab_pin.sym} 320 1250 0 1 {name=l181 sig_type=std_logic lab=NB}
+N 320 1330 320 1350 {lab=VSS}
+C {lab_pin.sym} 320 1350 0 1 {name=l182 sig_type=std_logic lab=VSS}
+N 280 1300 250 1300 {lab=PD}
+C {lab_pin.sym} 250 1300 0 0 {name=l183 sig_type=std_logic lab=PD}
+N 320 1300 350 1300 {lab=VSS}
+C {lab_pin.sym} 350 1300 0 1 {name=l184 sig_type=std_logic lab=VSS}

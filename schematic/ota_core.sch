@@ -190,3 +190,48 @@ N 280 780 250 780 {lab=VCTRL}
 C {lab_pin.sym} 250 780 0 0 {name=l31 sig_type=std_logic lab=VCTRL}
 N 320 780 350 780 {lab=VSS}
 C {lab_pin.sym} 350 780 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {ipin.sym} -400 400 0 0 {name=p11 lab=PD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1040 0 0 {name=M11
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 20 1010 20 990 {lab=S5}
+C {lab_pin.sym} 20 990 0 1 {name=l33 sig_type=std_logic lab=S5}
+N 20 1070 20 1090 {lab=VSS}
+C {lab_pin.sym} 20 1090 0 1 {name=l34 sig_type=std_logic lab=VSS}
+N -20 1040 -50 1040 {lab=PD}
+C {lab_pin.sym} -50 1040 0 0 {name=l35 sig_type=std_logic lab=PD}
+N 20 1040 50 1040 {lab=VSS}
+C {lab_pin.sym} 50 1040 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1040 0 0 {name=M12
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 320 1010 320 990 {lab=S6}
+C {lab_pin.sym} 320 990 0 1 {name=l37 sig_type=std_logic lab=S6}
+N 320 1070 320 1090 {lab=VSS}
+C {lab_pin.sym} 320 1090 0 1 {name=l38 sig_type=std_logic lab=VSS}
+N 280 1040 250 1040 {lab=PD}
+C {lab_pin.sym} 250 1040 0 0 {name=l39 sig_type=std_logic lab=PD}
+N 320 1040 350 1040 {lab=VSS}
+C {lab_pin.sym} 350 1040 0 1 {name=l40 sig_type=std_logic lab=VSS}

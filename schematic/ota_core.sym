@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -110 80 -110 {}
-L 4 -80 110 80 110 {}
-L 4 -80 -110 -80 110 {}
-L 4 80 -110 80 110 {}
+L 4 -80 130 80 130 {}
+L 4 -80 -110 -80 130 {}
+L 4 80 -110 80 130 {}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=VDD dir=inout}
 L 7 -100 -90 -80 -90 {}
 T {VDD} -75 -96 0 0 0.2 0.2 {}
@@ -41,5 +41,8 @@ T {VBNC} -75 64 0 0 0.2 0.2 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=VCTRL dir=in}
 L 7 -100 90 -80 90 {}
 T {VCTRL} -75 84 0 0 0.2 0.2 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=PD dir=in}
+L 7 -100 110 -80 110 {}
+T {PD} -75 104 0 0 0.2 0.2 {}
 T {@symname} -60 -140 0 0 0.25 0.25 {}
 T {@name} -60 -125 0 0 0.25 0.25 {}

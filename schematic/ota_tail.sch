@@ -256,3 +256,25 @@ N 280 1560 250 1560 {lab=BOOST}
 C {lab_pin.sym} 250 1560 0 0 {name=l49 sig_type=std_logic lab=BOOST}
 N 320 1560 350 1560 {lab=VDD}
 C {lab_pin.sym} 350 1560 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1820 0 0 {name=MS7
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 20 1790 20 1770 {lab=VDD}
+C {lab_pin.sym} 20 1770 0 1 {name=l51 sig_type=std_logic lab=VDD}
+N 20 1850 20 1870 {lab=TAIL}
+C {lab_pin.sym} 20 1870 0 1 {name=l52 sig_type=std_logic lab=TAIL}
+N -20 1820 -50 1820 {lab=PDB}
+C {lab_pin.sym} -50 1820 0 0 {name=l53 sig_type=std_logic lab=PDB}
+N 20 1820 50 1820 {lab=VDD}
+C {lab_pin.sym} 50 1820 0 1 {name=l54 sig_type=std_logic lab=VDD}

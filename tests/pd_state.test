@@ -72,6 +72,11 @@ tcltest::test pd_state-1.6 {an unknown corner fails} -body {
     list $code $output
 } -result {1 {pd_state: there is no corner nocorner}}
 
+tcltest::test pd_state-1.7 {a wide PMOS fully on with no current to carry reads under 0.1 nA} -body {
+    lassign [pd_state_test::run [pd_state_test::case on_switch.spice] ss_hot 1e-10] code output
+    list $code [regexp {power-down state: pass} $output]
+} -result {0 1}
+
 # the parser on output written by hand
 
 source $pd_state_test::script
