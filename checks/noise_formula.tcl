@@ -9,11 +9,21 @@ namespace eval noise_formula {
     variable devices {
         M1 xcore.xm1 pfet_g5v0d10v5 M2 xcore.xm2 pfet_g5v0d10v5
         M7 xcore.xm7 nfet_g5v0d10v5 M8 xcore.xm8 nfet_g5v0d10v5
+        M13 xcore.xm13 nfet_g5v0d10v5 M14 xcore.xm14 nfet_g5v0d10v5
     }
+    # the coupled bottom sources: the device, its coupling capacitor and its bias resistor, as
+    # named in the sizing table; above fp = 1 / (2 pi R (C + Cgg)) the gate follows its input
+    variable coupled {
+        M13 xcore.xm13 C13 R13
+        M14 xcore.xm14 C14 R14
+    }
+    # MIM capacitance per area
+    variable mim_density 2.0e-15
     # every device whose 1/f noise the white part of .noise leaves out
     variable flicker_devices {
         xcore.xm1 pfet_g5v0d10v5 xcore.xm2 pfet_g5v0d10v5 xcore.xm3 pfet_g5v0d10v5 xcore.xm4 pfet_g5v0d10v5
         xcore.xm5 nfet_g5v0d10v5 xcore.xm6 nfet_g5v0d10v5 xcore.xm7 nfet_g5v0d10v5 xcore.xm8 nfet_g5v0d10v5
+        xcore.xm13 nfet_g5v0d10v5 xcore.xm14 nfet_g5v0d10v5
         xtail.xm9 pfet_g5v0d10v5 xtail.xm10 pfet_g5v0d10v5
     }
     variable frequency 100e3
@@ -41,8 +51,14 @@ proc noise_formula::deck {netlist process temp vdd} {
         lappend prints "print @m.xdut.$path.msky130_fd_pr__pfet_g5v0d10v5\[gm\]"
     }
     foreach {name path model} $devices {
-        foreach value {gm id vds vbs} {
+        foreach value {gm id vds vbs cgg} {
             lappend prints "print @m.xdut.$path.msky130_fd_pr__$model\[$value\]"
+        }
+    }
+    variable coupled
+    foreach {name path capacitor resistor} $coupled {
+        foreach value {gm cgg} {
+            lappend prints "print @m.xdut.$path.msky130_fd_pr__nfet_g5v0d10v5\[$value\]"
         }
     }
     set flicker {}
@@ -118,7 +134,37 @@ proc noise_formula::sizes {} {
     return $sizes
 }
 
-proc noise_formula::check {name netlist folder source} {
+# The body of the kit's res_xhigh_po is a resistor whose value depends on its own voltage, which
+# ngspice turns into a behavioural source without thermal noise, so .noise leaves out the noise of
+# every such resistor. For a .noise that counts it, each one is replaced by a linear resistor of
+# the kit's body and head values at the corner (models_resistors.spice, sky130_fd_pr__res_xhigh_po,
+# at zero voltage), whose thermal noise ngspice does give.
+proc noise_formula::linear_resistors {netlist path} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set replaced 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^X(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po_0p35\s+L=(\S+)\s+mult=1\s+m=1\s*$} $line -> name a b l]} {
+            set weff "(0.35 - 0.056 + 2 * sw_polycd)"
+            set body "sw_sky130_fd_pr__res_xhigh_po_rs * ($l - 0.0592) / ($weff - 0.0672 * 0.34)"
+            set head "188.2 / ($weff - 0.0672 * 0.34 + 1.41) * sw_poly_head_res"
+            lappend lines "R$name $a $b r={$body + 2 * $head} tc1={-1.47e-3 - 5e-7 * sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6"
+            incr replaced
+        } elseif {[regexp -nocase {sky130_fd_pr__res_xhigh_po} $line]} {
+            error "a res_xhigh_po line that the check cannot read: $line"
+        } else {
+            lappend lines $line
+        }
+    }
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return $replaced
+}
+
+proc noise_formula::check {name netlist folder source {resistors linear}} {
     variable devices
     variable boltzmann
     variable root
@@ -130,6 +176,14 @@ proc noise_formula::check {name netlist folder source} {
         error "netlist $netlist is missing"
     }
     set netlist [file normalize $netlist]
+    if {$resistors eq "linear"} {
+        # beside the run's folder, which spice::run empties
+        file mkdir [file dirname $folder]
+        set copy "$folder-linear.spice"
+        set replaced [linear_resistors $netlist $copy]
+        puts "$replaced res_xhigh_po replaced by linear resistors for .noise"
+        set netlist $copy
+    }
     dict with corner {}
     set output [spice::run $folder [deck $netlist $process $temp $vdd]]
     set tables [dict create \
@@ -152,10 +206,40 @@ proc noise_formula::check {name netlist folder source} {
         puts [format "%s gm %.4g S, id %.4g A, gamma %.3f" $name $gm $id $factor]
     }
 
-    # referred to the differential input through the pair's mean gm
+    # each coupled bottom source adds its bias resistor's noise through the RC divider of its
+    # gate, 4 k T R / (1 + (f / fp)^2) at the gate, and its share of the signal, gm H with
+    # H = C / (C + Cgg) j (f / fp) / (1 + j f / fp), to the pair's gm
+    variable coupled
+    variable mim_density
+    variable frequency
     set gm1 [expr {([value $output {@m.xdut.xcore.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm]}] \
         + [value $output {@m.xdut.xcore.xm2.msky130_fd_pr__pfet_g5v0d10v5[gm]}]) / 2.0}]
-    set formula [expr {sqrt($total) / $gm1}]
+    set signal_re 0.0
+    set signal_im 0.0
+    foreach {name path capacitor resistor} $coupled {
+        set instance "@m.xdut.$path.msky130_fd_pr__nfet_g5v0d10v5"
+        set gm [value $output "$instance\[gm\]"]
+        set cgg [expr {abs([value $output "$instance\[cgg\]"])}]
+        if {![dict exists $sizes $capacitor] || ![dict exists $sizes $resistor]} {
+            error "the sizing table has no $capacitor or $resistor"
+        }
+        lassign [dict get $sizes $capacitor] side
+        lassign [dict get $sizes $resistor] width length
+        set c [expr {$mim_density * $side * $side}]
+        set r [expr {[dict get $sizing::estimate xhigh_sheet] * $length / $width}]
+        set fp [expr {1.0 / (2 * acos(-1) * $r * ($c + $cgg))}]
+        set x [expr {$frequency / $fp}]
+        set k [expr {$c / ($c + $cgg)}]
+        set total [expr {$total + $gm * $gm * 4 * $boltzmann * $kelvin * $r / (1 + $x * $x)}]
+        # H = k (j x) / (1 + j x) = k (x^2 + j x) / (1 + x^2)
+        set signal_re [expr {$signal_re + $gm * $k * $x * $x / (1 + $x * $x) / 2.0}]
+        set signal_im [expr {$signal_im + $gm * $k * $x / (1 + $x * $x) / 2.0}]
+        puts [format "%s through %s of %.3g Ohm and %s of %.3g F: fp %.4g Hz, coupling %.3f" $name $resistor $r $capacitor $c $fp $k]
+    }
+    # referred to the differential input through the gm of each side, the pair's mean gm and the
+    # mean of the coupled shares
+    set gm_signal [expr {hypot($gm1 + $signal_re, $signal_im)}]
+    set formula [expr {sqrt($total) / $gm_signal}]
     set gain [value $output gain]
     set flicker [value $output flicker]
     set simulated [expr {sqrt([value $output inoise_spectrum] - $flicker / $gain)}]
@@ -174,7 +258,7 @@ proc noise_formula::main {arguments} {
     variable root
     variable limit
     set options [dict create --corner tt --netlist [file join $root netlist ota_classab.spice] --gamma textbook \
-        --work [file join [pwd] build noise_formula]]
+        --work [file join [pwd] build noise_formula] --resistors linear]
     foreach {key value} $arguments {
         if {![dict exists $options $key] || $value eq ""} {
             error "unknown option $key, the options are [dict keys $options]"
@@ -184,11 +268,16 @@ proc noise_formula::main {arguments} {
     if {[dict get $options --gamma] ni {table textbook}} {
         error "--gamma is table or textbook"
     }
+    if {[dict get $options --resistors] ni {linear kit}} {
+        error "--resistors is linear or kit"
+    }
     lassign [check [dict get $options --corner] [dict get $options --netlist] \
-        [file join [dict get $options --work] [dict get $options --corner]] [dict get $options --gamma]] formula simulated difference
+        [file join [dict get $options --work] [dict get $options --corner]] [dict get $options --gamma] \
+        [dict get $options --resistors]] formula simulated difference
     set verdict [verdict $difference $limit]
-    puts [format "%s noise formula %s: white floor %.3f nV/rtHz from the gm of M1, M2, M7 and M8 with the %s excess factor, %.3f nV/rtHz from .noise less its 1/f part, %+.1f %%" \
-        $verdict [dict get $options --corner] [expr {$formula * 1e9}] [dict get $options --gamma] [expr {$simulated * 1e9}] [expr {$difference * 100}]]
+    puts [format "%s noise formula %s: white floor %.3f nV/rtHz from the gm of M1, M2, M7, M8, M13 and M14 with the %s excess factor and R13 and R14 through their RC dividers, %.3f nV/rtHz from .noise with %s resistors less its 1/f part, %+.1f %%" \
+        $verdict [dict get $options --corner] [expr {$formula * 1e9}] [dict get $options --gamma] [expr {$simulated * 1e9}] \
+        [dict get $options --resistors] [expr {$difference * 100}]]
     return [expr {$verdict eq "PASS"}]
 }
 

@@ -18,7 +18,8 @@ revision, and T4 in its Review of the third revision. W12 is a finding of
 the repair of V1, W13 of the settling testbench, and W14 of the check of
 the power-down state. T3, U1, U3 and U4 are described in Design review of
 the plan, Review of the third revision (T3) and Review of the fourth
-revision.
+revision. W15 to W18 are findings of the redesign of the booster and the
+tail reference, the fourth part of the fifth step.
 
 The steps are those of the architecture, Order of work. The project is in
 step 5, so the covering tests of the layouts and of the POR are not built
@@ -483,19 +484,22 @@ schematic misses the row).
        boost of 1.04, and an excursion of 191 mV at ss_hot and 216 mV at
        ff_hot.
      - serious
-     - Not fixed yet. The architecture names both causes and the
-       candidates for the booster, and the next issue redesigns it. The
-       slew testbench prints the largest excursion of the output common
-       mode beside the rates.
-     - ``benches/ota_slew.spice`` with the slew, boost and slew_mc_ss_hot
-       rows and its ``cm_dev_mv`` figure. The rows are missed on the
-       schematic (5.61 V/µs at ss_hot, a boost of 1.02 at ff_hot, 4.65 V/µs
-       in the worst sample at ss_hot) and stand in ``signoff/pending`` as
-       ``ota:spec:ROW/schematic`` rows with their figures. The tests
-       ``bench_clocked-slew-*`` hold the testbench to models whose rates
-       are set by hand, with the slower edge rising or falling and the
-       faster mode high or low, and a closed loop that reaches 79 % of the
-       step to no rate.
+     - Each bottom current source has a push-pull device beside it (M13,
+       M14, 20/1 µm) whose gate is coupled to its own side's input through
+       1.25 pF and biased through 1.85 MΩ from ``vpp``, the gate of a diode
+       that holds it at 1.22 µA in weak inversion, so a rising input takes
+       its side's top current down and its bottom current up by up to a
+       few tens of microamperes, and a rising input common mode lowers the
+       tail and raises both bottoms, which pulls the output common mode
+       back. The tail units are 2 µm by 2 µm. Five candidates were sized
+       and simulated (OTA sizing page, Booster and tail reference).
+     - ``benches/ota_slew.spice``: 12.62 V/µs at ss_hot, a boost of 2.19
+       at ff_hot (9.4 % of margin), 12.00 V/µs in the worst of 30 samples
+       at ss_hot, an excursion of the output common mode of 68 mV to
+       93 mV and 185 mV at ss_cold; the rows are met on the schematic and stand in
+       ``signoff/pending`` only for the layout. The tests
+       ``bench_clocked-slew-*`` and ``size_ota-8.*``, the booster model of
+       the sizing, whose slew at ss_hot is within 5 % of the testbench's.
    * - T1. Mismatch only where the margin is wide
      - The mismatch rows ran at tt, where gbw has 35 % of margin. At ss_hot
        the 30 fixed samples read 5.28 MHz in the worst and 2 under 6 MHz,
@@ -503,11 +507,19 @@ schematic misses the row).
        against 30 µA, because the tail mirror copies a single unit.
      - serious
      - The locked specification holds gbw_mc_ss_hot, slew_mc_ss_hot and
-       iq_mc_ff_hot, each over 30 samples at its binding corner. The next
-       issue reworks the tail's reference.
-     - The three rows in ``signoff/ota.toml``, read on the schematic:
-       gbw_mc_ss_hot and slew_mc_ss_hot are missed and pending with their
-       figures, and iq_mc_ff_hot is met with 0.1 % to spare.
+       iq_mc_ff_hot, each over 30 samples at its binding corner. The tail's
+       reference is a stack of 8 in series of 8 PMOS units of the tail's
+       own 2 µm by 2 µm, fed by a stack of 8 in series of 8 NMOS units from
+       the IBIAS diode of 8 in series of 16, and the count of tail units
+       (21 a side) was set by simulation, because a stack conducts less
+       than one unit of the same W/L. The supply current over 30 samples
+       at ff_hot spread with a sigma of 1.67 µA before (6.6 % of the tail)
+       and 0.50 µA with stacks of 4 in series.
+     - The three rows in ``signoff/ota.toml``, met on the schematic:
+       gbw_mc_ss_hot 6.49 MHz in the worst of 30 samples (8.2 % of margin),
+       slew_mc_ss_hot 12.00 V/µs, iq_mc_ff_hot 28.30 µA (5.7 %), in
+       Booster runs, 23 December 2026, with the yields of the samples run
+       beyond 30.
    * - T2. The early quiescent mean
      - After PD falls the output common mode reaches VCM long before the
        supply current settles (14 µA of 26.1 µA at tt when the common mode
@@ -638,7 +650,9 @@ schematic misses the row).
      - serious
      - The settle testbench holds the phase for 20 µs and prints no figure
        when the output leaves the band in the second half of the phase.
-       The booster issue judges its candidates on the settling.
+       The candidates of the booster were judged on the settling (W17);
+       the chosen schematic keeps a slow term of about 0.6 % with 2.8 µs
+       at tt and prints a settling time only at tt_cold (7811 ns).
      - ``bench_settle-2.1`` to ``-2.3``: a model with a slow term of 0.2 %
        and 2.5 µs prints no figure within a phase of 5 µs and 7.07 µs,
        the figure of the model's equations, within a phase of 40 µs. The
@@ -752,3 +766,65 @@ schematic misses the row).
        ±200 µA at every clock edge reads the hand wakes of 4.5 µs and
        7.0 µs in either mode order, and a wake that has not ended prints
        no figure. The wake stretch row.
+   * - W15. The kit's xhigh_po resistors carry no noise in ngspice
+     - The body of ``sky130_fd_pr__res_xhigh_po`` is a resistor whose value
+       depends on its own voltage, which ngspice turns into a behavioural
+       source without thermal noise, so ``.noise`` and the noise
+       testbench leave out every such resistor. A candidate whose bottom
+       sources were all coupled to the inputs and biased through 0.46 MΩ
+       read 23.4 nV/√Hz at ss_hot with the kit's resistors and 49.9 nV/√Hz
+       at tt with linear resistors of the same value, against the noise
+       row of 40 nV/√Hz.
+     - serious
+     - The push-pull devices carry 1.22 µA in weak inversion (α about
+       0.13, against about 0.4 with every bottom device coupled), biased
+       through 1.85 MΩ with 1.25 pF. The noise formula check counts each
+       bias resistor through its RC divider and compares with ``.noise``
+       on a copy of the netlist whose xhigh_po resistors are linear
+       resistors of the kit's values. The chosen schematic reads
+       23.3 nV/√Hz at ss_hot in the sign-off's testbench and 26.3 nV/√Hz
+       at ff_hot with linear resistors. The sign-off's noise row itself
+       still leaves the resistors' noise out.
+     - ``noise_formula-1.*`` and ``-5.1`` to ``-5.4`` in
+       ``tests/noise_formula.test``, ``make check-noise`` (+2.1 % at tt,
+       +0.9 % at ss_hot), and the noise with linear resistors at every
+       corner in Booster runs, 23 December 2026.
+   * - W16. The bias resistors coupled ``vctrl`` to the inputs
+     - With the push-pull gates biased from ``vctrl`` through 0.33 MΩ to
+       0.46 MΩ, the input common mode moved ``vctrl`` through the coupling
+       capacitors during a step even with BOOST low, which raised the
+       static slew rate from 5.4 V/µs to 6.0 V/µs to 6.3 V/µs at ff_hot and
+       held the boost at 2.12 to 2.14 there.
+     - serious
+     - The push-pull gates are biased from their own node ``vpp`` (the
+       diode MNP, fed by four tail units in series from ``vbp``), and
+       every current source on ``vctrl`` keeps its gate there alone. The
+       static slew rate reads 5.85 V/µs at ff_hot.
+     - ``sr_static_vus`` of the slew testbench at every corner and the
+       boost row.
+   * - W17. Coupled bottom sources could not settle within the phase
+     - With every bottom device coupled and biased through 1.85 MΩ (α
+       about 0.4), a step of the settle testbench at ss_hot left a slow
+       term of about 0.6 % of the step decaying with 3.9 µs, and the
+       output still moved by 0.8 mV, six times the band, in the second
+       half of the 20 µs phase, so no settling time was read. Through
+       0.46 MΩ it settled in 9.6 µs, but failed the noise row (W15).
+     - serious
+     - Partly fixed. The weak-inversion push-pull devices keep α near
+       0.13, a slow term of about 0.23 % of the step by hand (α/(1+α)
+       fp/fc with fp of 67 kHz and fc of 3.3 MHz), but the schematic keeps
+       about 0.6 % with 2.8 µs at tt and reads a settling time only at
+       tt_cold (7811 ns). Bias resistors of 0.93 MΩ settled at tt in
+       9667 ns in a scratch run at one corner and are the next step.
+     - The settle testbench at every corner (Booster runs, 23 December
+       2026); the settle stretch row stays missed.
+   * - W18. A node held only by a kit resistor moved with gmin
+     - With PD high, the coupling node of each push-pull gate (``x13``,
+       ``x14``), held at ``vpp`` only through the xhigh_po resistor, moved
+       by 51 mV at tt when gmin was a thousand times smaller; the
+       resistor's body is a behavioural source (W15), and the cause within
+       the solver was not traced.
+     - moderate
+     - PD turns on a pull-down on each of the two nodes (MSB5, MSB6); the
+       power-down state check passes at every corner.
+     - ``pd_state-3.1`` and ``make check-pd``.

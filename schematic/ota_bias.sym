@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -100 80 -100 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -100 -80 100 {}
-L 4 80 -100 80 100 {}
+L 4 -80 120 80 120 {}
+L 4 -80 -100 -80 120 {}
+L 4 80 -100 80 120 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=VDD dir=inout}
 L 7 -100 -80 -80 -80 {}
 T {VDD} -75 -86 0 0 0.2 0.2 {}
@@ -38,5 +38,8 @@ T {PD} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=PDB dir=in}
 L 7 -100 80 -80 80 {}
 T {PDB} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=VPP dir=out}
+L 7 -100 100 -80 100 {}
+T {VPP} -75 94 0 0 0.2 0.2 {}
 T {@symname} -60 -130 0 0 0.25 0.25 {}
 T {@name} -60 -115 0 0 0.25 0.25 {}

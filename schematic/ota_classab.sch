@@ -39,6 +39,12 @@ N 50 90 20 90 {lab=vctrl}
 C {lab_pin.sym} 20 90 0 0 {name=l10 sig_type=std_logic lab=vctrl}
 N 50 110 20 110 {lab=PD}
 C {lab_pin.sym} 20 110 0 0 {name=l47 sig_type=std_logic lab=PD}
+N 50 130 20 130 {lab=BOOST}
+C {lab_pin.sym} 20 130 0 0 {name=l48 sig_type=std_logic lab=BOOST}
+N 50 150 20 150 {lab=boostb}
+C {lab_pin.sym} 20 150 0 0 {name=l49 sig_type=std_logic lab=boostb}
+N 50 170 20 170 {lab=vpp}
+C {lab_pin.sym} 20 170 0 0 {name=l52 sig_type=std_logic lab=vpp}
 C {ota_tail.sym} 600 0 0 0 {name=xtail}
 N 500 -70 470 -70 {lab=VDD}
 C {lab_pin.sym} 470 -70 0 0 {name=l11 sig_type=std_logic lab=VDD}
@@ -56,6 +62,8 @@ N 500 50 470 50 {lab=BOOST}
 C {lab_pin.sym} 470 50 0 0 {name=l17 sig_type=std_logic lab=BOOST}
 N 500 70 470 70 {lab=pdb}
 C {lab_pin.sym} 470 70 0 0 {name=l18 sig_type=std_logic lab=pdb}
+N 500 90 470 90 {lab=boostb}
+C {lab_pin.sym} 470 90 0 0 {name=l50 sig_type=std_logic lab=boostb}
 C {ota_bias.sym} 1050 0 0 0 {name=xbias}
 N 950 -80 920 -80 {lab=VDD}
 C {lab_pin.sym} 920 -80 0 0 {name=l19 sig_type=std_logic lab=VDD}
@@ -75,6 +83,8 @@ N 950 60 920 60 {lab=PD}
 C {lab_pin.sym} 920 60 0 0 {name=l26 sig_type=std_logic lab=PD}
 N 950 80 920 80 {lab=pdb}
 C {lab_pin.sym} 920 80 0 0 {name=l27 sig_type=std_logic lab=pdb}
+N 950 100 920 100 {lab=vpp}
+C {lab_pin.sym} 920 100 0 0 {name=l51 sig_type=std_logic lab=vpp}
 C {ota_cmfb.sym} 1500 0 0 0 {name=xcmfb}
 N 1400 -100 1370 -100 {lab=VDD}
 C {lab_pin.sym} 1370 -100 0 0 {name=l28 sig_type=std_logic lab=VDD}

@@ -279,22 +279,22 @@ N 1480 260 1450 260 {lab=P2B}
 C {lab_pin.sym} 1450 260 0 0 {name=l47 sig_type=std_logic lab=P2B}
 N 1520 260 1550 260 {lab=VDD}
 C {lab_pin.sym} 1550 260 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=CA1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=CA1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 0 490 0 470 {lab=TA1}
 C {lab_pin.sym} 0 470 0 1 {name=l49 sig_type=std_logic lab=TA1}
 N 0 550 0 570 {lab=BA1}
 C {lab_pin.sym} 0 570 0 1 {name=l50 sig_type=std_logic lab=BA1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 520 0 0 {name=CA2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 520 0 0 {name=CA2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 300 490 300 470 {lab=TA2}
 C {lab_pin.sym} 300 470 0 1 {name=l51 sig_type=std_logic lab=TA2}
 N 300 550 300 570 {lab=BA2}
 C {lab_pin.sym} 300 570 0 1 {name=l52 sig_type=std_logic lab=BA2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 520 0 0 {name=CB1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 520 0 0 {name=CB1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 600 490 600 470 {lab=TB1}
 C {lab_pin.sym} 600 470 0 1 {name=l53 sig_type=std_logic lab=TB1}
 N 600 550 600 570 {lab=BB1}
 C {lab_pin.sym} 600 570 0 1 {name=l54 sig_type=std_logic lab=BB1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 520 0 0 {name=CB2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 520 0 0 {name=CB2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 900 490 900 470 {lab=TB2}
 C {lab_pin.sym} 900 470 0 1 {name=l55 sig_type=std_logic lab=TB2}
 N 900 550 900 570 {lab=BB2}
@@ -763,3 +763,47 @@ N 280 1300 250 1300 {lab=PD}
 C {lab_pin.sym} 250 1300 0 0 {name=l183 sig_type=std_logic lab=PD}
 N 320 1300 350 1300 {lab=VSS}
 C {lab_pin.sym} 350 1300 0 1 {name=l184 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2700 0 0 {name=MDA
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 20 2670 20 2650 {lab=VCTRL}
+C {lab_pin.sym} 20 2650 0 1 {name=l185 sig_type=std_logic lab=VCTRL}
+N 20 2730 20 2750 {lab=VCTRL}
+C {lab_pin.sym} 20 2750 0 1 {name=l186 sig_type=std_logic lab=VCTRL}
+N -20 2700 -50 2700 {lab=P1B}
+C {lab_pin.sym} -50 2700 0 0 {name=l187 sig_type=std_logic lab=P1B}
+N 20 2700 50 2700 {lab=VSS}
+C {lab_pin.sym} 50 2700 0 1 {name=l188 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2700 0 0 {name=MDB
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 320 2670 320 2650 {lab=VCTRL}
+C {lab_pin.sym} 320 2650 0 1 {name=l189 sig_type=std_logic lab=VCTRL}
+N 320 2730 320 2750 {lab=VCTRL}
+C {lab_pin.sym} 320 2750 0 1 {name=l190 sig_type=std_logic lab=VCTRL}
+N 280 2700 250 2700 {lab=P2B}
+C {lab_pin.sym} 250 2700 0 0 {name=l191 sig_type=std_logic lab=P2B}
+N 320 2700 350 2700 {lab=VSS}
+C {lab_pin.sym} 350 2700 0 1 {name=l192 sig_type=std_logic lab=VSS}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -110 80 -110 {}
-L 4 -80 130 80 130 {}
-L 4 -80 -110 -80 130 {}
-L 4 80 -110 80 130 {}
+L 4 -80 190 80 190 {}
+L 4 -80 -110 -80 190 {}
+L 4 80 -110 80 190 {}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=VDD dir=inout}
 L 7 -100 -90 -80 -90 {}
 T {VDD} -75 -96 0 0 0.2 0.2 {}
@@ -44,5 +44,14 @@ T {VCTRL} -75 84 0 0 0.2 0.2 {}
 B 5 -102.5 107.5 -97.5 112.5 {name=PD dir=in}
 L 7 -100 110 -80 110 {}
 T {PD} -75 104 0 0 0.2 0.2 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=BOOST dir=in}
+L 7 -100 130 -80 130 {}
+T {BOOST} -75 124 0 0 0.2 0.2 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=BOOSTB dir=in}
+L 7 -100 150 -80 150 {}
+T {BOOSTB} -75 144 0 0 0.2 0.2 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=VPP dir=in}
+L 7 -100 170 -80 170 {}
+T {VPP} -75 164 0 0 0.2 0.2 {}
 T {@symname} -60 -140 0 0 0.25 0.25 {}
 T {@name} -60 -125 0 0 0.25 0.25 {}

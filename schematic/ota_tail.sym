@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -90 80 -90 {}
-L 4 -80 90 80 90 {}
-L 4 -80 -90 -80 90 {}
-L 4 80 -90 80 90 {}
+L 4 -80 110 80 110 {}
+L 4 -80 -90 -80 110 {}
+L 4 80 -90 80 110 {}
 B 5 -102.5 -72.5 -97.5 -67.5 {name=VDD dir=inout}
 L 7 -100 -70 -80 -70 {}
 T {VDD} -75 -76 0 0 0.2 0.2 {}
@@ -35,5 +35,8 @@ T {BOOST} -75 44 0 0 0.2 0.2 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=PDB dir=in}
 L 7 -100 70 -80 70 {}
 T {PDB} -75 64 0 0 0.2 0.2 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=BOOSTB dir=out}
+L 7 -100 90 -80 90 {}
+T {BOOSTB} -75 84 0 0 0.2 0.2 {}
 T {@symname} -60 -120 0 0 0.25 0.25 {}
 T {@name} -60 -105 0 0 0.25 0.25 {}

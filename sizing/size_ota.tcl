@@ -1,5 +1,6 @@
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] lookup.tcl]
+source [file join [file dirname [file normalize [info script]]] booster.tcl]
 
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -21,6 +22,36 @@ namespace eval sizing {
         xhigh_sheet 2000.0
         level_p {0.6 4 2}
         level_n 66.5
+    }
+
+    # sizes that simulation of the schematic set after the search, where the tables cannot give
+    # them (OTA sizing page, Booster): the tail and its reference, whose stacks of short units
+    # conduct less than one unit of the same W/L, so that the tail current is read from the
+    # schematic at tt; the bottom current sources on vctrl, whose count balances vctrl against
+    # vref; the push-pull bottom devices beside them, whose gates are coupled to the inputs and
+    # biased in weak inversion from their own diode, with their current read from the schematic
+    # at tt; their coupling capacitors and bias resistors; and the CMFB capacitors. Sides,
+    # widths and lengths are in um.
+    variable drawn {
+        tail_unit 2
+        tail_l 2
+        tail_fingers 21
+        itail 24.55e-6
+        load_unit 1
+        load_l 2
+        load_fingers 10
+        push_w 20
+        push_l 1
+        push_id 1.22e-6
+        push_diode {2.5 1}
+        push_source {2 2 4}
+        tail_coupling_side 14.22
+        tail_bias_l 324.5
+        bottom_coupling_side 25
+        bottom_bias_l 324.5
+        sense_side 7
+        ref_n {1 4 8 16 8}
+        ref_p {2 2 8 8}
     }
 
     # candidate sizes that the search walks through
@@ -174,7 +205,8 @@ proc sizing::telescopic {tables design corner ldiff} {
         set pair [device $p $corner [dict get $design pair_l] 0.3 $vsb_pair $i1 [dict get $design pair_w]]
         set vsb_pair [expr {$vdd - $vcm - [dict get $pair vgs]}]
     }
-    set load [device $n $corner [dict get $design load_l] 0.3 0 $i1 [dict get $design load_w]]
+    set i_load [expr {[dict exists $design push_id] ? $i1 - [dict get $design push_id] : $i1}]
+    set load [device $n $corner [dict get $design load_l] 0.3 0 $i_load [dict get $design load_w]]
     set vsource [expr {[dict get $load vdsat] + [dict get $estimate vdsat_margin]}]
     set ncasc [device $n $corner [dict get $design ncasc_l] [expr {$vcm - $vsource}] $vsource $i1 [dict get $design ncasc_w]]
     set vsd_pair [expr {[dict get $pair vdsat] + 2 * [dict get $estimate vdsat_margin]}]
@@ -187,8 +219,9 @@ proc sizing::telescopic {tables design corner ldiff} {
     set cg_tail [dict get $tail cgg]
     set cb [dict get $design cb]
     set coupling [expr {$cb / ($cb + $cg_tail)}]
+    set c_sense [expr {[dict exists $design c_sense] ? [dict get $design c_sense] : [dict get $estimate c_sense]}]
     set c_out [expr {[dict get $pcasc cdd] + [dict get $ncasc cdd] + [dict get $pair cgg] + [dict get $estimate c_wire] \
-        + [dict get $estimate c_sense] + [dict get $estimate c_switch] + $cb * $cg_tail / ($cb + $cg_tail)}]
+        + $c_sense + [dict get $estimate c_switch] + $cb * $cg_tail / ($cb + $cg_tail)}]
     set c_total [expr {$ldiff + $c_out / 2.0}]
     set gm1 [dict get $pair gm]
     set gbw [expr {$gm1 / (2 * acos(-1) * 2 * $c_total)}]
@@ -204,12 +237,26 @@ proc sizing::telescopic {tables design corner ldiff} {
     set pm [expr {90.0 - (atan($gbw / $pole_a) + atan($gbw / $pole_b)) * 180 / acos(-1)}]
 
     # input-referred noise at 100 kHz, both halves, cascodes left out
-    set noise [expr {sqrt(2.0 * ([dict get $pair sid] + [dict get $load sid])) / $gm1}]
+    set sid_push 0.0
+    if {[dict exists $design push_id]} {
+        set sid_push [dict get [device $n $corner [dict get $design push_l] 0.3 0 [dict get $design push_id] [dict get $design push_w]] sid]
+    }
+    set noise [expr {sqrt(2.0 * ([dict get $pair sid] + [dict get $load sid] + $sid_push)) / $gm1}]
 
     # slew with the static tail and with the boosted one at the mid-slew drive
     set sr_static [expr {$itail / (2 * $c_total)}]
-    set i_boost [boosted_tail $p $corner $design $tail $vsd_tail]
-    set sr_boost [expr {$i_boost / (2 * $c_total)}]
+    if {[dict exists $design cp]} {
+        # the push-pull booster of the schematic (sizing/booster.tcl), at the mid-slew drive
+        set push [device $n $corner [dict get $design push_l] 0.3 0 [dict get $design push_id] [dict get $design push_w]]
+        set currents [booster::currents $n $p $corner $tail $push [dict get $design cb] [dict get $design cp] \
+            [dict get $estimate slew_drive]]
+        set i_boost [dict get $currents differential]
+        lassign [booster::slew $n $p $corner $tail $push [dict get $design cb] [dict get $design cp] $itail $c_total \
+            [expr {4 * [dict get $estimate slew_drive]}]] sr_boost sr_static
+    } else {
+        set i_boost [boosted_tail $p $corner $design $tail $vsd_tail]
+        set sr_boost [expr {$i_boost / (2 * $c_total)}]
+    }
 
     # headroom and the range of VCM
     set vcm_max [expr {$vdd - [dict get $pair vgs] - [dict get $tail vdsat] - [dict get $estimate vdsat_margin]}]
@@ -219,6 +266,10 @@ proc sizing::telescopic {tables design corner ldiff} {
 
     # supply current with the mirror errors of the bias chain
     set iq [iq_telescopic $tables $design $corner $tail $vsd_tail]
+    if {[dict exists $design push_id]} {
+        # the diode of vpp carries the push-pull current scaled by its width
+        set iq [expr {$iq + 1e6 * [dict get $design push_id] * [lindex [dict get $design push_diode] 0] / [dict get $design push_w]}]
+    }
 
     return [dict create gbw_mhz [expr {$gbw / 1e6}] pm_deg $pm gain_db [expr {20 * log10($gain)}] \
         noise_nv [expr {$noise * 1e9}] sr_vus [expr {$sr_boost / 1e6}] sr_static_vus [expr {$sr_static / 1e6}] \
@@ -357,10 +408,15 @@ proc sizing::evaluate {tables topology design corners} {
 }
 
 # rows that a set of worst figures misses, each with its figure, corner and limit
-proc sizing::misses {worst limits} {
+# The search keeps the margin of the estimates under the iq row; a design whose sizes simulation
+# set is held to the row itself (margin 0), and its margin is written to the steps.
+proc sizing::misses {worst limits {iq_margin ""}} {
     variable estimate
     set misses {}
-    set iq_limit [expr {[dict get $limits iq max] * (1 - [dict get $estimate iq_margin])}]
+    if {$iq_margin eq ""} {
+        set iq_margin [dict get $estimate iq_margin]
+    }
+    set iq_limit [expr {[dict get $limits iq max] * (1 - $iq_margin)}]
     foreach {row figure sense limit} [list \
             gbw gbw_mhz min [dict get $limits gbw min] \
             gain gain_db min [dict get $limits gain min] \
@@ -423,6 +479,41 @@ proc sizing::telescopic_design {tables corners itail pair cascode vcm booster} {
         tail_l $tail_l tail_w $tail_w tail_gm_id $tail_gm_id coupling $coupling \
         ref_n_w [expr {2 * $load_unit}] \
         cb $cb rb [expr {[dict get $estimate rb_tau] / ($cb + [dict get $tail cgg])}]]
+}
+
+# the design of the search with the sizes that simulation of the schematic set (variable drawn)
+# The MIM capacitance is 2 fF/um2 and the res_xhigh_po sheet that of the estimates.
+proc sizing::drawn_design {tables corners design} {
+    variable drawn
+    variable estimate
+    set p [dict get $tables p]
+    set n [dict get $tables n]
+    set tt [corner $corners tt]
+    dict with drawn {}
+    set itail_drawn $itail
+    dict set design itail $itail_drawn
+    dict set design i1 [expr {($itail_drawn - [dict get $design ib_pcasc]) / 2.0}]
+    dict set design tail_unit $tail_unit
+    dict set design tail_l $tail_l
+    dict set design tail_fingers $tail_fingers
+    dict set design tail_w [expr {$tail_unit * $tail_fingers}]
+    dict set design load_unit $load_unit
+    dict set design load_l $load_l
+    dict set design load_fingers $load_fingers
+    dict set design load_w [expr {$load_unit * $load_fingers}]
+    dict set design push_w $push_w
+    dict set design push_l $push_l
+    dict set design push_id $push_id
+    dict set design push_diode $push_diode
+    dict set design push_source $push_source
+    dict set design cb [expr {2.0e-15 * $tail_coupling_side ** 2}]
+    dict set design rb [expr {[dict get $estimate xhigh_sheet] * $tail_bias_l / 0.35}]
+    dict set design cp [expr {2.0e-15 * $bottom_coupling_side ** 2}]
+    dict set design rp [expr {[dict get $estimate xhigh_sheet] * $bottom_bias_l / 0.35}]
+    dict set design c_sense [expr {2.0e-15 * $sense_side ** 2}]
+    dict set design ref_n $ref_n
+    dict set design ref_p $ref_p
+    return $design
 }
 
 # smallest tail current in steps of 1 uA for which figure at corner meets limit, or an empty result
@@ -560,11 +651,19 @@ proc sizing::size_telescopic {tables corners limits} {
         set high [lindex [dict get $all worst vcm_max] 1]
         set vcm [expr {round(($low + $high) / 2 / 0.05) * 0.05}]
     }
-    set design [telescopic_design $tables $corners $itail $pair $cascode $vcm $booster]
+    set design [drawn_design $tables $corners [telescopic_design $tables $corners $itail $pair $cascode $vcm $booster]]
+    lappend steps [format "the schematic set a tail of %.1f uA at tt, %d units of %s/%s um a side, bottom sources of %d units of %s/%s um on vctrl and push-pull bottom devices of %s/%s um at %.2f uA" \
+        [expr {[dict get $design itail] * 1e6}] [dict get $design tail_fingers] [dict get $design tail_unit] [dict get $design tail_l] \
+        [dict get $design load_fingers] [dict get $design load_unit] [dict get $design load_l] \
+        [dict get $design push_w] [dict get $design push_l] [expr {[dict get $design push_id] * 1e6}]]
     set all [evaluate $tables sizing::telescopic $design $corners]
     dict set all design $design
     dict set all steps $steps
-    dict set all misses [misses [dict get $all worst] $limits]
+    lassign [dict get $all worst iq_ua] iq_corner iq_worst
+    lappend steps [format "the drawn design reads an iq of %.2f uA at %s, %.1f %% under the row" $iq_worst \
+        [string map {, " with "} $iq_corner] [expr {100 * (1 - $iq_worst / [dict get $limits iq max])}]]
+    dict set all steps $steps
+    dict set all misses [misses [dict get $all worst] $limits 0.0]
     return $all
 }
 
@@ -698,19 +797,24 @@ proc sizing::telescopic_devices {tables corners design} {
     # tables do not give, so the pair's drain-source voltage of about 0.3 V was set by
     # simulating the schematic, as was the resistor RN of the n cascode gate.
     lassign [dict get $estimate level_p] mp1_w mp1_l mp1_stack
+    lassign $ref_n n0_w n_l n_ser n0_par n1_par
+    lassign $ref_p p_w p_l p_ser p_par
     set rows {}
     foreach {names type w l fingers id vds vsb table role} [list \
             {M1 M2} pfet_g5v0d10v5 $pair_w $pair_l $pair_fingers $i1 0.3 0.8 $p "input pair" \
             {M3 M4} pfet_g5v0d10v5 $pcasc_w $pcasc_l [apply $fingers_of $pcasc_w] $i1 1.0 0.3 $p "p cascode" \
             {M5 M6} nfet_g5v0d10v5 $ncasc_w $ncasc_l [apply $fingers_of $ncasc_w] $i1 1.0 0.3 $n "n cascode" \
-            {M7 M8} nfet_g5v0d10v5 $load_w $load_l $load_fingers $i1 0.3 0 $n "n current source, gate on vctrl" \
+            {M7 M8} nfet_g5v0d10v5 $load_w $load_l $load_fingers [expr {$i1 - $push_id}] 0.3 0 $n "n current source, gate on vctrl" \
+            {M13 M14} nfet_g5v0d10v5 $push_w $push_l 1 $push_id 0.3 0 $n "push-pull bottom device, gate coupled to one input and biased from vpp" \
+            MNP nfet_g5v0d10v5 [lindex $push_diode 0] [lindex $push_diode 1] 1 [expr {$push_id * [lindex $push_diode 0] / $push_w}] 0.6 0 $n "diode of vpp, the bias of the push-pull gates" \
+            MPP pfet_g5v0d10v5 [lindex $push_source 0] [expr {[lindex $push_source 1] * [lindex $push_source 2]}] 1 [expr {$push_id * [lindex $push_diode 0] / $push_w}] 1.0 0 $p "source of vpp from vbp, [lindex $push_source 2] tail units in series" \
             {M9 M10} pfet_g5v0d10v5 $tail_w $tail_l $tail_fingers [expr {$itail / 2.0}] 1.0 0 $p "tail, gate coupled to one input" \
-            MN0 nfet_g5v0d10v5 $ref_n_w $load_l 2 [dict get $estimate ibias] 1.0 0 $n "IBIAS diode, the reference of vctrl" \
-            MN1 nfet_g5v0d10v5 $load_unit $load_l 1 $ib_tail 1.0 0 $n "mirror of IBIAS into the tail diode" \
-            MP0 pfet_g5v0d10v5 $tail_unit $tail_l 1 $ib_tail 1.0 0 $p "tail diode" \
-            MN2 nfet_g5v0d10v5 $load_unit $load_l 1 $ib_pcasc 1.0 0 $n "sink of the p cascode bias" \
+            MN0 nfet_g5v0d10v5 [expr {$n0_w * $n0_par}] [expr {$n_l * $n_ser}] $n0_par [dict get $estimate ibias] 1.0 0 $n "IBIAS diode, the reference of vctrl, $n_ser in series of $n0_par units of $n0_w/$n_l um" \
+            MN1 nfet_g5v0d10v5 [expr {$n0_w * $n1_par}] [expr {$n_l * $n_ser}] $n1_par $ib_tail 1.0 0 $n "mirror of IBIAS into the tail diode, $n_ser in series of $n1_par units" \
+            MP0 pfet_g5v0d10v5 [expr {$p_w * $p_par}] [expr {$p_l * $p_ser}] $p_par $ib_tail 1.0 0 $p "tail diode, $p_ser in series of $p_par units of $p_w/$p_l um" \
+            MN2 nfet_g5v0d10v5 1 4 1 $ib_pcasc 1.0 0 $n "sink of the p cascode bias" \
             MP1 pfet_g5v0d10v5 $mp1_w [expr {$mp1_l * $mp1_stack}] 1 $ib_pcasc 1.0 0.8 $p "p cascode bias diode from the tail node, a stack of $mp1_stack devices of L $mp1_l um in series"] {
-        # a stack is read from the table as one device of its whole length
+        # a stack is read from the table as one device of at most 4 um
         set entry [device $table $tt [expr {min($l, 4)}] $vds $vsb $id $w]
         set w [expr {round($w * 200) / 200.0}]
         foreach name $names {
@@ -727,9 +831,18 @@ proc sizing::telescopic_devices {tables corners design} {
     foreach name {RB1 RB2} {
         lappend rows [list $name res_xhigh_po 0.35 [format %.1f [expr {0.35 * $squares}]] 1 0 - "booster gate bias, [format %.2f [expr {$rb / 1e6}]] MOhm"]
     }
-    set sense [format %.2f [expr {sqrt([dict get $estimate c_sense] / 2.0e-15)}]]
+    set cp_pf [expr {$cp * 1e12}]
+    set side [format %.2f [expr {sqrt($cp / 2.0e-15)}]]
+    foreach name {C13 C14} {
+        lappend rows [list $name cap_mim_m3_1 $side $side 1 0 - "push-pull gate coupling, [format %.3f $cp_pf] pF"]
+    }
+    set squares [expr {$rp / [dict get $estimate xhigh_sheet]}]
+    foreach name {R13 R14} {
+        lappend rows [list $name res_xhigh_po 0.35 [format %.1f [expr {0.35 * $squares}]] 1 0 - "push-pull gate bias from vpp, [format %.2f [expr {$rp / 1e6}]] MOhm"]
+    }
+    set sense [format %.2f [expr {sqrt($c_sense / 2.0e-15)}]]
     foreach name {CA1 CA2 CB1 CB2} {
-        lappend rows [list $name cap_mim_m3_1 $sense $sense 1 0 - "CMFB, two banks of two, [format %.2f [expr {[dict get $estimate c_sense] * 1e12}]] pF"]
+        lappend rows [list $name cap_mim_m3_1 $sense $sense 1 0 - "CMFB, two banks of two, [format %.3f [expr {$c_sense * 1e12}]] pF"]
     }
     return $rows
 }

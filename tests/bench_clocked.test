@@ -281,8 +281,11 @@ proc bench_clocked::branches {} {
     set circuit [regsub -line {^Vpd .*$} $circuit {Vpd pd 0 0}]
     set circuit [regsub -line {^Vphi1 .*$} $circuit "Vphi1 phi1 0 {vdd}"]
     set circuit [regsub -line {^Vphi2 .*$} $circuit {Vphi2 phi2 0 0}]
+    # the tail, the tail diode's stack and the stack that feeds vpp, each stack read at its
+    # device on the diode's side
     set devices {
-        xtail.xm9 pfet_g5v0d10v5 xtail.xm10 pfet_g5v0d10v5 xbias.xmp0 pfet_g5v0d10v5
+        xtail.xm9 pfet_g5v0d10v5 xtail.xm10 pfet_g5v0d10v5 xbias.xmp0h pfet_g5v0d10v5
+        xbias.xmppd pfet_g5v0d10v5
     }
     set prints {}
     foreach {path model} $devices {
@@ -309,7 +312,7 @@ proc bench_clocked::branches {} {
 }
 
 # The clocked figure carries the current of the clock gates as well, which the operating point
-# leaves out: 26.12 uA against 25.70 uA at tt.
+# leaves out.
 tcltest::test bench_clocked-quiescent-op {iq_ua of the schematic at tt is within 2 % of the branch currents of .op} -body {
     set folder [file join $bench_clocked::work quiescent-schematic-tt]
     set output [lindex [bench_run $folder [bench_wrap $bench_clocked::quiescent $bench_clocked::netlist tt 3.3 27]] 1]

@@ -150,14 +150,14 @@ tcltest::test size_ota-5.2 {the pair's gm is its table gm/ID times its current} 
 } -result 1
 
 tcltest::test size_ota-6.1 {a gbw target just inside the reach of the budget is sized} -body {
-    lassign [size_ota::run --limits [size_ota::limits_with gbw min 6.77]] status output
+    lassign [size_ota::run --limits [size_ota::limits_with gbw min 6.81]] status output
     list $status [lindex [split [string trim $output] \n] end]
 } -match glob -result {0 {chosen: telescopic, written to *}}
 
-tcltest::test size_ota-6.2 {a gbw target just past the reach of the budget fails naming the gbw row} -body {
-    lassign [size_ota::run --limits [size_ota::limits_with gbw min 6.78]] status output
+tcltest::test size_ota-6.2 {a gbw target just past the reach of the budget fails naming the iq row and the tail that gbw needs} -body {
+    lassign [size_ota::run --limits [size_ota::limits_with gbw min 6.82]] status output
     list $status [lindex [split [string trim $output] \n] end]
-} -match glob -result {1 {size_ota: no topology meets every row, telescopic: gbw reads 6.77* at ss_hot with 2p against 6.78; currentmirror: *}}
+} -match glob -result {1 {size_ota: no topology meets every row, telescopic: size_ota: the iq row cannot keep its margin, gbw at ss_hot needs a tail of 25.0 uA; currentmirror: *}}
 
 tcltest::test size_ota-6.3 {an iq limit that leaves too little for the GBW fails naming the iq row} -body {
     lassign [size_ota::run --limits [size_ota::limits_with iq max 25]] status output
@@ -174,5 +174,47 @@ tcltest::test size_ota-7.1 {the committed sizes equal those that the script writ
     close $handle
     list $status [expr {$written eq $committed}]
 } -result {0 1}
+
+# the booster model (sizing/booster.tcl)
+
+tcltest::test size_ota-8.1 {a coupled gate moves by its capacitor's share of the drive} -body {
+    # 1.25 pF against 0.25 pF of gate: 0.25 V x 1.25 / 1.5
+    format %.6f [booster::swing 1.25e-12 0.25e-12 0.25]
+} -result 0.208333
+
+tcltest::test size_ota-8.2 {with no coupling the boosted slew equals the static one} -body {
+    set tables [size_ota::tables]
+    set corners [sizing::read_corners [file join $size_ota::root signoff ota.limits.toml]]
+    set ss_hot [sizing::corner $corners ss_hot]
+    set tail [sizing::device [dict get $tables p] $ss_hot 2 1.0 0 12e-6 42]
+    set bottom [sizing::device [dict get $tables n] $ss_hot 2 0.3 0 12e-6 11]
+    lassign [booster::slew [dict get $tables n] [dict get $tables p] $ss_hot $tail $bottom 0 0 24e-6 2.2e-12 1.0] boosted static
+    list [expr {abs($boosted / $static - 1) < 0.01}] [format %.4g [expr {$static / 1e6}]]
+} -result {1 5.455}
+
+tcltest::test size_ota-8.3 {a larger coupling gives a larger boosted slew, in both orders} -body {
+    set tables [size_ota::tables]
+    set corners [sizing::read_corners [file join $size_ota::root signoff ota.limits.toml]]
+    set ff_hot [sizing::corner $corners ff_hot]
+    set tail [sizing::device [dict get $tables p] $ff_hot 2 1.0 0 12e-6 42]
+    set bottom [sizing::device [dict get $tables n] $ff_hot 2 0.3 0 12e-6 11]
+    set rates {}
+    foreach cp {0.5e-12 1.25e-12} {
+        lappend rates [lindex [booster::slew [dict get $tables n] [dict get $tables p] $ff_hot $tail $bottom 0.4e-12 $cp 24e-6 2.2e-12 1.0] 0]
+    }
+    expr {[lindex $rates 1] > [lindex $rates 0]}
+} -result 1
+
+tcltest::test size_ota-8.4 {a gate driven above the table fails} -body {
+    set tables [size_ota::tables]
+    set corners [sizing::read_corners [file join $size_ota::root signoff ota.limits.toml]]
+    booster::current_at [dict get $tables n] [sizing::corner $corners tt] 2 0.3 9.0 1
+} -returnCodes error -match glob -result {size_ota: the booster drives a gate to 9.00 V, above the table}
+
+tcltest::test size_ota-8.5 {a gate driven below the table carries nothing} -body {
+    set tables [size_ota::tables]
+    set corners [sizing::read_corners [file join $size_ota::root signoff ota.limits.toml]]
+    booster::current_at [dict get $tables n] [sizing::corner $corners tt] 2 0.3 -1.0 1
+} -result 0.0
 
 tcltest::cleanupTests

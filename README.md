@@ -64,6 +64,8 @@ make test
 `make test` runs the tcltest suites under `tests/`, side by side, at most one a core, and ends
 with the line `N passed, N failed`.
 `make check-gmid` runs the cross-check and the column checks of the gm/ID tables, and
-`make check-noise` the noise formula check of the OTA schematic. `.ci/run` installs what is
+`make check-noise` the noise formula check of the OTA schematic, which runs `.noise` with the
+kit's res_xhigh_po resistors replaced by linear ones, because ngspice gives the kit's resistor
+body no thermal noise. `.ci/run` installs what is
 missing, runs `make test` and `make signoff`, and prints `signoff/pending`, the stretch rows that
 signoff reports as missed or not measured, and `tests/known-misses.txt`.

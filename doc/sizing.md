@@ -11,6 +11,11 @@ step, and the sizes and the schematic figures in Schematic runs, 22 December 202
 
 ## Design
 
+This section describes the schematic of the sizing study. The fourth part of the fifth step
+redesigned the bottom current sources, the tail, its reference and the CMFB capacitors; Booster
+and tail reference describes the schematic as it now stands, and `sizing/ota_sizes.tsv` lists
+its sizes.
+
 The core is a PMOS pair (M1, M2), PMOS cascodes (M3, M4), NMOS cascodes (M5, M6) and NMOS
 current sources (M7, M8) whose gates are the CMFB control net `vctrl`. The tail is two PMOS
 devices (M9, M10), each carrying half of the quiescent tail current of 24 µA. The gate of M9
@@ -297,7 +302,117 @@ driven through source followers from the inputs, as in the study before this one
 outputs slew and a tail whose quiescent current is held by a slow loop against `vref`, which
 would also remove the tail's spread over mismatch (design review, W7).
 
+## Booster and tail reference
+
+### The chosen design
+
+Each NMOS current source on `vctrl` (M7, M8, ten units of 1 µm by 2 µm) has a push-pull device
+beside it on the cascode source (M13, M14, 20 µm by 1 µm). The gate of M13 is coupled to INP
+and that of M14 to INN through 1.25 pF (C13, C14, 25 µm on a side) and biased through 1.85 MΩ
+(R13, R14) from `vpp`, the gate of the diode MNP (2.5 µm by 1 µm), which four tail units in
+series feed from `vbp` with 0.15 µA, so each push-pull device carries 1.22 µA at tt, about a
+tenth of its side's bottom current, in weak inversion. A falling input raises its own side's
+top current through the pair and the tail and lowers its own side's push-pull current, while
+the other side's push-pull device, whose gate rises, pulls that output down by up to a few tens
+of microamperes, so the bottom sources take the extra tail current and the output common mode
+stays near VCM. A rising input common mode lowers the tail and raises both push-pull devices,
+which pulls the output common mode back. With BOOST low a switch of 8 µm (MSB3, MSB4) holds each
+push-pull gate at `vpp` and the switch to its coupling node (MSB1, MSB2) opens. The push-pull
+gates' small-signal share of the pair's gm is α ≈ 0.13, so their bias resistors' noise and the
+slow settling term of the coupled path stay small (design review, W15 and W17).
+
+The tail devices (M9, M10) have 21 units of 2 µm by 2 µm a side, their gates coupled to the
+inputs through 0.40 pF and 1.85 MΩ as before, with switches of 8 µm. The tail's reference is a
+stack of eight PMOS units in series, each of eight in parallel (MP0), fed by eight NMOS units in
+series of eight (MN1) from the IBIAS diode of eight in series of sixteen (MN0); a stack conducts
+less than one unit of the same W/L, so the tail reads 24.55 µA at tt, 16 % above the W/L ratio,
+and the count of tail units was set by simulation. The CMFB capacitors are 7 µm on a side
+(0.098 pF), with a dummy switch on `vctrl` for each phase, driven by the complement of its clock.
+`sizing/size_ota.tcl` carries these sizes as values set on the schematic (variable `drawn`), and
+`sizing/booster.tcl` models the booster: the current of the tail devices and of the push-pull
+devices when each input stands (1 − x)/2 of a 1 V step from its rest, summed over the output's
+path from 20 % to 80 % of the step as the slew testbench reads it. At ss_hot it predicts
+13.24 V/µs against 12.62 V/µs from the testbench (+4.9 %), and a boost of 2.45 against 2.25.
+
+### Candidates
+
+Every candidate has the input pair, the cascodes, the 2 pF load and the tail coupling of the
+sizing study; the figures are those of the schematic, each the worst over the seven corners
+(nominal, BOOST high and low), from Booster runs, 23 December 2026. α is the coupled gm over the
+pair's, fp the pole of the coupled gate, fc the closed-loop bandwidth of the settle testbench's
+stage (half the GBW), and the slow term α/(1+α) · fp/fc is a hand figure.
+
+| candidate | sr_vus | boost_x | cm_dev_mv | iq (µA) | vocm (mV) | gbw at ss_hot (MHz) | noise at ss_hot (nV/√Hz) | tsettle at ss_hot (ns) | twake (µs) | slow term |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A. tail coupled alone (schematic of issue 20) | 5.61 ss_hot | 1.02 ff_hot | 216 | 26.94 ff_hot | 51.6 ff_cold | 6.37 | 17.9 | 7896 | 9.5 ss_cold, none at ff_cold and ff_hot | 1.4 % measured (U2) |
+| B. 6 of 23 bottom units coupled, 0.40 pF, 1.85 MΩ from vctrl | 7.79 ff_hot | 1.34 ff_hot | 119 | 27.95 ff_hot | 23.8 ss_cold | 6.71 | 17.5 | not run | 12.0 ss_cold | α 0.09, fp 187 kHz: 0.4 % |
+| C. all 23 bottom units coupled, 1.25 pF, 1.85 MΩ from vctrl, tail 2/2 | 11.97 ff_hot | 2.10 ff_hot | 139 | 27.18 ff_hot | 26.6 ss_cold | 6.48 | 17.9, 0 at ff_cold | not run | 15.0 ss_cold | α 0.34, fp 57 kHz: 0.4 % |
+| D. 11 units of 1/2 coupled, 0.8 pF, 1.85 MΩ from vctrl, tail 22 | 12.99 ff_hot | 2.16 ff_hot | 149 | 28.36 ff_hot | 31.1 ff_cold | 6.77 | 23.2 | not settled | 13.0 ss_cold | α 0.4, fp 100 kHz: 0.8 % |
+| E. as D with 1.25 pF, 0.46 MΩ, stacks of 8, tail 21 | 13.00 ff_hot | 2.17 ff_hot | 139 (ff_hot) | 27.62 ff_hot (ff_hot only) | 7.8 (ff_hot only) | 6.62 | 23.4, 49.9 at tt with linear resistors | 9756 | not run | α 0.4, fp 266 kHz: 2.2 % |
+| F. chosen: push-pull 20/1 at 1.22 µA from vpp, 1.25 pF, 1.85 MΩ, stacks of 8, tail 21 | 12.62 ss_hot | 2.19 ff_hot | 185 (ss_cold) | 27.84 ff_hot | 23.8 ss_cold | 6.61 | 23.3, 26.3 at ff_hot with linear resistors | 7811 at tt_cold only; not settled at six corners | 12.5 ss_cold | α 0.13, fp 67 kHz: 0.23 % |
+
+A is missed on slew, boost and vocm. B's push-pull share is too small for the boost. C and D
+meet slew and boost, but every bottom device is coupled, so α is large: D's slow term of 0.6 %
+decays with 3.9 µs and leaves the output 0.8 mV off in the second half of the settle phase, and
+a smaller resistor (E) settles in 9.8 µs but carries its noise, which ngspice leaves out of the
+kit's resistors, to 49.9 nV/√Hz (design review, W15). Biasing the push-pull gates from `vctrl`
+also coupled `vctrl` to the inputs and raised the static slew rate (W16). F keeps α small with
+weak-inversion push-pull devices, whose current still rises steeply with their gate, and biases
+them apart from `vctrl`. The noise figures of A to D and of the sign-off are those of the kit's
+resistors and leave out the resistors' noise; the tail's resistors, whose noise is common mode,
+add little. C's noise testbench printed 0 nV/√Hz at ff_cold, which was not traced; the chosen
+design prints 17.9 nV/√Hz to 23.3 nV/√Hz over the corners.
+
+### Margins
+
+The aim is 10 % of margin on every row. The chosen design's worst figure of each row on the
+schematic, and its margin (Booster runs, 23 December 2026):
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| iq | ≤ 30 µA | 27.84 µA | ff_hot | 7.2 % |
+| iq_mc_ff_hot | ≤ 30 µA | 28.30 µA | ff_hot, sample 24 | 5.7 % |
+| vocm | ≤ 50 mV | 23.77 mV | ss_cold | 52 % |
+| vocm_mc | ≤ 50 mV | 7.58 mV | tt, sample 9 | 85 % |
+| gain | ≥ 50 dB | 59.87 dB | ff_hot | 20 % |
+| gbw | ≥ 6 MHz | 6.612 MHz | ss_hot | 10.2 % |
+| gbw_mc_ss_hot | ≥ 6 MHz | 6.492 MHz | ss_hot, sample 29 | 8.2 % |
+| pm | ≥ 60° | 82.47° | ss_cold, 1 pF | 37 % |
+| noise | ≤ 40 nV/√Hz | 23.32 (26.28 with linear resistors) | ss_hot (ff_hot) | 42 % (34 %) |
+| slew | ≥ 10 V/µs | 12.62 V/µs | ss_hot | 26 % |
+| slew_mc_ss_hot | ≥ 10 V/µs | 12.00 V/µs | ss_hot, sample 25 | 20 % |
+| boost | ≥ 2 | 2.188 | ff_hot | 9.4 % |
+
+The aim is not reached on iq, iq_mc_ff_hot, gbw_mc_ss_hot and boost. One percent of tail current
+moves about one point of margin between iq and gbw (architecture, OTA), and the tail of 21 units
+a side balances them; 22 units read 6.77 MHz at ss_hot and 28.36 µA at ff_hot (candidate D).
+The boost would rise with the push-pull devices deeper in weak inversion or with larger
+coupling capacitors, at the cost of area and wake-up.
+
+The settle testbench reads a settling time only at tt_cold (7811 ns); at the other corners the
+output still moves by more than the band of 1/8192 in the second half of the 20 µs phase. At tt
+the error against the last period is 7.0 mV at 0.7 µs, decaying with about 2.8 µs to 0.19 mV at
+10.2 µs against a band of 0.145 mV, a slow term of 0.6 % of the step, more than the 0.23 % of
+the hand formula. Halving R13 and R14 to 0.93 MΩ, tried on one corner only, settled at tt in
+9667 ns with a boost of 2.16 at ff_hot; it was not adopted, because the rest of the design's
+runs could not be repeated in the time.
+
+### Tail current over mismatch
+
+The supply current over 30 samples at ff_hot, which follows the tail, spread with a sigma of
+1.67 µA (6.6 % of the tail) with the tail's reference of one unit, 0.50 µA with stacks of 4 in
+series (candidate D) and 0.29 µA with stacks of 8 (F, over the first 41 samples of the run of
+300). GBW at ss_hot over 30 samples spread
+with a sigma of 0.343 MHz (5.4 %) before and 0.0665 MHz (1.0 %) after, 0.0677 MHz over 300
+samples.
+
 ## Predicted and simulated figures
+
+This section compares the predictions with the schematic of the sizing study, before the
+booster's redesign. For the chosen design the sizing script's predictions are in
+`sizing/ota_sizes.tsv` and its simulated figures in Booster and tail reference, Margins; the
+predicted slew at ss_hot is 4.9 % above the testbench's, the predicted GBW at ss_hot 6.835 MHz
+against 6.612 MHz (+3.4 %) and the predicted iq at ff_hot 27.48 µA against 27.84 µA (−1.3 %).
 
 The sizes are in `sizing/ota_sizes.tsv`, a generated file that lists W, L, units, the current
 and gm/ID at tt of every device, the booster and CMFB capacitors and resistors, and the
@@ -445,30 +560,29 @@ figure (Mismatch rows over 300 samples).
 
 ## Lowest working supply
 
-The lowest supply, in steps of 50 mV from 3.30 V, at which the gain row holds in the ac
-testbench and the output common mode stays within 50 mV of VCM in the quiescent testbench, with
-VCM at 1.2 V, at each corner's process and temperature (Settling and offset runs, 22 December
-2026):
+The lowest supply, in steps of 50 mV, at which the gain row holds in the ac testbench and the
+output common mode stays within 50 mV of VCM in the quiescent testbench, with VCM at 1.2 V, at
+each corner's process and temperature, on the chosen schematic (Booster runs, 23 December 2026;
+the figures of the schematic before the booster's redesign are in Settling and offset runs,
+22 December 2026):
 
-| corner | lowest supply | gain there (dB) | common-mode error there (mV) | 50 mV lower |
-|---|---|---|---|---|
-| tt | 2.25 V | 65.9 | 34.2 | 54.2 mV |
-| tt_cold | 2.35 V | 69.6 | 33.6 | not settled in 10 windows |
-| tt_hot | 2.10 V | 57.3 | 35.9 | 54.2 mV |
-| ss_cold | 2.50 V | 69.8 | 9.0 | not settled in 10 windows |
-| ss_hot | 2.15 V | 59.4 | 41.0 | 60.0 mV |
-| ff_cold | 2.25 V | 69.1 | 49.3 | not settled with BOOST high |
-| ff_hot | 2.00 V | 54.0 | 48.0 | 69.9 mV |
+| corner | lowest supply | gain there (dB) | common-mode error there (mV) | 50 mV lower | before the redesign |
+|---|---|---|---|---|---|
+| tt | 2.30 V | 64.6 | 43.0 | 52.5 mV | 2.25 V |
+| tt_cold | 2.40 V | 68.4 | 50.0 | 60.8 mV | 2.35 V |
+| tt_hot | 2.10 V | 54.9 | 40.6 | 55.9 mV | 2.10 V |
+| ss_cold | 2.45 V | 69.5 | 48.4 | not settled in 10 windows | 2.50 V |
+| ss_hot | 2.15 V | 57.3 | 40.2 | 56.5 mV | 2.15 V |
+| ff_cold | 2.40 V | 67.1 | 46.4 | 50.8 mV | 2.25 V |
+| ff_hot | 2.05 V | 51.5 | 40.2 | 54.4 mV | 2.00 V |
 
-The common mode sets the limit at every corner, and ss_cold needs the most, 2.50 V against the
-2.65 V that the sizing's common-mode range estimated. The common-mode error falls with the
-supply, crosses zero between 2.20 V and 2.60 V and then grows below VCM, so at ss_cold it is
-9.0 mV at 2.50 V and the loop does not settle 50 mV lower. Where a run did not settle within the
-quiescent testbench's count of windows, it is counted as failing, so a slower settling is not
-told apart from a failure there. The POR's falling threshold must lie above 2.50 V. A lower VCM
-was not run. It would move the inputs, which follow the output common mode in feedback, down
-and give the PMOS tail and input pair more room under VDD, and it would take the same room from
-the NMOS cascodes and sources under the outputs.
+The common mode sets the limit at every corner; the gain row holds at every supply that was
+run except at ff_hot below 2.00 V (49.4 dB at 1.95 V). ss_cold needs 2.45 V, ff_cold and tt_cold
+2.40 V, so the POR's falling threshold must lie above 2.45 V. Only the 50 mV step below each
+figure and the steps above it were run. A lower VCM was not run; it would move the inputs,
+which follow the output common mode in feedback, down and give the PMOS tail and input pair
+more room under VDD, and it would take the same room from the NMOS cascodes and sources under
+the outputs.
 
 ## Power-down
 
@@ -487,21 +601,35 @@ the outputs run towards VDD, 1.4 V to 2.1 V in 20 µs, so the clocks must run wh
 ## Noise formula check
 
 `checks/noise_formula.tcl` (`make check-noise`) runs the noise testbench's set-up on the
-schematic netlist, where every device keeps its name, reads the gm, current and voltages of
-M1, M2, M7 and M8 with `@m…[gm]`, and sums their thermal noise 4 k T γ gm with γ = 2/3,
-referred to the differential input through the pair's gm. It compares that floor with the
-`.noise` result at 100 kHz less the 1/f contributions of the core and tail devices, and the two
-must agree within 20 %. The cascodes are left out, because the pair's and current sources'
-output resistances degenerate them, and the tail is left out, because its noise is common mode.
+schematic netlist, where every device keeps its name, reads the gm, current, voltages and gate
+capacitance of M1, M2, M7, M8, M13 and M14 with `@m…[gm]`, and sums their thermal noise
+4 k T γ gm with γ = 2/3. The push-pull devices M13 and M14 add the noise of their bias resistors
+R13 and R14 through the RC divider of their gates, 4 k T R / (1 + (f / fp)²) at the gate with
+fp = 1 / (2π R (C + Cgg)), and their share of the signal, gm · C / (C + Cgg) · j(f / fp) / (1 +
+j f / fp), to the pair's gm; the sum is referred to the differential input through that gm. R
+is the kit's body value of the drawn length with a sheet of 2 kΩ, C the drawn MIM capacitor at
+2 fF/µm². The check compares the floor with `.noise` at 100 kHz less the 1/f contributions of
+the core and tail devices, and the two must agree within 20 %. The cascodes are left out,
+because the pair's and current sources' output resistances degenerate them, the tail and its
+coupling resistors because their noise is common mode, and the switches in series with the
+push-pull gates (8 µm wide, a few kΩ against 1.85 MΩ) because their share is under 1 %.
 
-| corner | formula (nV/√Hz) | `.noise` less 1/f (nV/√Hz) | difference |
+The body of the kit's res_xhigh_po is a resistor whose value depends on its own voltage, which
+ngspice turns into a behavioural source without thermal noise (design review, W15). `.noise`
+with the kit's resistors therefore leaves out every xhigh_po resistor's noise, and so does the
+noise testbench of the sign-off. The check runs `.noise` on a copy of the netlist in which each
+xhigh_po resistor is a linear resistor of the kit's body and head values at the corner, whose
+noise ngspice gives (`--resistors kit` keeps the kit's resistors).
+
+| corner | formula (nV/√Hz) | `.noise` with linear resistors, less 1/f (nV/√Hz) | difference |
 |---|---|---|---|
-| tt | 11.20 | 11.48 | −2.4 % |
-| ss_hot | 14.57 | 14.88 | −2.1 % |
+| tt | 16.06 | 15.72 | +2.1 % |
+| ss_hot | 18.47 | 18.30 | +0.9 % |
 
-With `--gamma table`, the check takes γ of each device from the gm/ID tables, 0.37 for the
-pair and 1.40 for the current sources at tt, and agrees within 2.5 %. The pair's γ of the PDK
-lies below the 2/3 of the hand formula and the current sources' above it (design review, W2),
-and at these currents the two errors nearly cancel. The current sources carry about 30 % of the
-white noise power at tt, so a formula that leaves them out reads 17 % low and still passes,
-while one that leaves out the pair reads 48 % low and fails.
+With the kit's resistors `.noise` reads 10.82 nV/√Hz at tt and the formula is 48.5 % above it
+(`noise_formula-5.1`). The bias resistors of the push-pull gates carry about half of the white
+noise power at tt, so a formula that leaves the coupled path out reads 28 % low and fails,
+while one that leaves out the input pair, now about 30 % of the power, reads 15 % low and
+passes (`noise_formula-3.2`, a listed miss). These figures are from `make check-noise` on the
+schematic of Booster runs, 23 December 2026.
+
