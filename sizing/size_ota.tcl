@@ -239,7 +239,8 @@ proc sizing::telescopic {tables design corner ldiff} {
     # input-referred noise at 100 kHz, both halves, cascodes left out
     set sid_push 0.0
     if {[dict exists $design push_id]} {
-        set sid_push [dict get [device $n $corner [dict get $design push_l] 0.3 0 [dict get $design push_id] [dict get $design push_w]] sid]
+        set push [device $n $corner [dict get $design push_l] 0.3 0 [dict get $design push_id] [dict get $design push_w]]
+        set sid_push [dict get $push sid]
     }
     set noise [expr {sqrt(2.0 * ([dict get $pair sid] + [dict get $load sid] + $sid_push)) / $gm1}]
 
@@ -247,7 +248,6 @@ proc sizing::telescopic {tables design corner ldiff} {
     set sr_static [expr {$itail / (2 * $c_total)}]
     if {[dict exists $design cp]} {
         # the push-pull booster of the schematic (sizing/booster.tcl), at the mid-slew drive
-        set push [device $n $corner [dict get $design push_l] 0.3 0 [dict get $design push_id] [dict get $design push_w]]
         set currents [booster::currents $n $p $corner $tail $push [dict get $design cb] [dict get $design cp] \
             [dict get $estimate slew_drive]]
         set i_boost [dict get $currents differential]
@@ -486,9 +486,6 @@ proc sizing::telescopic_design {tables corners itail pair cascode vcm booster} {
 proc sizing::drawn_design {tables corners design} {
     variable drawn
     variable estimate
-    set p [dict get $tables p]
-    set n [dict get $tables n]
-    set tt [corner $corners tt]
     dict with drawn {}
     set itail_drawn $itail
     dict set design itail $itail_drawn
@@ -658,7 +655,6 @@ proc sizing::size_telescopic {tables corners limits} {
         [dict get $design push_w] [dict get $design push_l] [expr {[dict get $design push_id] * 1e6}]]
     set all [evaluate $tables sizing::telescopic $design $corners]
     dict set all design $design
-    dict set all steps $steps
     lassign [dict get $all worst iq_ua] iq_corner iq_worst
     lappend steps [format "the drawn design reads an iq of %.2f uA at %s, %.1f %% under the row" $iq_worst \
         [string map {, " with "} $iq_corner] [expr {100 * (1 - $iq_worst / [dict get $limits iq max])}]]
