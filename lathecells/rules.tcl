@@ -25,9 +25,13 @@ namespace eval lathecells::rules {
     variable poly_over_polyc_dir 0.08
     variable polyc_to_diff [dict create n 0.19 p 0.235]
     variable li_over_contact_dir 0.08
+    # diff/tap.15a
+    variable mvdiff_space 0.30
 
     # metals and vias as Magic draws them
     variable mcon_w 0.17
+    # met1.4
+    variable m1_over_mcon 0.03
     variable via1_w 0.26
     variable m_over_via1_dir 0.03
     variable via2_w 0.28
@@ -95,4 +99,8 @@ namespace eval lathecells::rules {
     variable mim_ring_margin 0.5
     variable mim_bus_gap 3.0
     variable mim_bar_w 0.6
+    # unit row
+    variable generator_grid 0.01
+    variable units_count_max 32
+    variable units_dummies_max 4
 }
