@@ -64,3 +64,14 @@ foreach parameters {
 } {
     lappend sweep mimarray [sweep_name mim $parameters {w w l l counts c}] $parameters
 }
+foreach parameters {
+    {device n w 0.42 l 0.5 count 1}
+    {device p w 0.42 l 0.5 count 1 dummies 0 ring 0}
+    {device n w 1 l 0.5 count 4}
+    {device p w 2 l 1 count 6 dummies 2}
+    {device n w 20 l 20 count 2 ring 0}
+    {device p w 20 l 20 count 2 dummies 0}
+    {device p w 5 l 0.5 count 32 dummies 4 ring 0}
+} {
+    lappend sweep units [sweep_name un $parameters {device {} w w l l count c}] $parameters
+}
