@@ -17,9 +17,18 @@ namespace eval lathecells::rules {
 
     # diffusion, poly and local interconnect
     variable diffc_w 0.17
+    # diff/tap.15a
+    variable diff_space 0.30
+    # diff/tap.15b n-diffusion to p-tap, diff/tap.3 p-diffusion to n-tap
+    variable diff_to_tap [dict create n 0.37 p 0.27]
+    # hvntm.3 and hvntm.2, the n tip implant of 5 V n-diffusion, which a p-tap cuts
+    variable hvntm_over_diff 0.185
+    variable hvntm_space 0.70
     variable diffc_to_gate 0.06
     variable diff_over_diffc 0.06
     variable poly_endcap 0.13
+    # poly.2
+    variable poly_space 0.21
     variable polyc_w 0.17
     variable poly_over_polyc 0.05
     variable poly_over_polyc_dir 0.08
@@ -28,6 +37,8 @@ namespace eval lathecells::rules {
 
     # metals and vias as Magic draws them
     variable mcon_w 0.17
+    # m1.4
+    variable m1_over_mcon 0.03
     variable via1_w 0.26
     variable m_over_via1_dir 0.03
     variable via2_w 0.28
@@ -74,6 +85,11 @@ namespace eval lathecells::rules {
     variable ring_inner_min 1.0
     variable tap_row_clear 0.30
     variable island_gap 0.50
+    # latch-up reach of a tap, which the pair keeps with its strips between rows
+    variable tap_reach 15.0
+    variable stack_series_max 16
+    variable stack_parallel_max 32
+    variable stack_dummies_max 4
     # ladder units stand as far apart as in the PDK's own generator, though poly.2 allows 0.21 um
     variable xres_space 0.48
     variable xres_l_max 100
