@@ -64,3 +64,15 @@ foreach parameters {
 } {
     lappend sweep mimarray [sweep_name mim $parameters {w w l l counts c}] $parameters
 }
+foreach parameters {
+    {device n w 0.42 l 0.5 series 1 parallel 1 dummies 0 ring 0}
+    {device p w 0.42 l 0.5 series 2 parallel 2}
+    {device n w 1 l 4 series 8 parallel 16}
+    {device p w 2 l 2 series 8 parallel 8}
+    {device n w 1 l 4 series 8 parallel 16 ring 0}
+    {device p w 10.17 l 10.465 series 13 parallel 28 dummies 2 ring 0}
+    {device p w 20 l 20 series 3 parallel 2 dummies 4}
+    {device n w 0.6 l 4 series 16 parallel 32 dummies 2}
+} {
+    lappend sweep stack [sweep_name st $parameters {device {} w w l l series s parallel p}] $parameters
+}
