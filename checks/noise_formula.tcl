@@ -118,7 +118,7 @@ proc noise_formula::gamma {source table corner l id w vds vsb} {
     return [expr {[dict get $entry sid_white] / (4 * $boltzmann * $kelvin * [dict get $entry gm])}]
 }
 
-# widths and lengths of the devices from the sizing table
+# widths, lengths and counts of the devices from the sizing table
 proc noise_formula::sizes {} {
     variable root
     set handle [open [file join $root sizing ota_sizes.tsv]]
@@ -128,7 +128,7 @@ proc noise_formula::sizes {} {
     foreach line [split $text \n] {
         set fields [split $line \t]
         if {[llength $fields] >= 5 && [string is double -strict [lindex $fields 2]]} {
-            dict set sizes [lindex $fields 0] [list [lindex $fields 2] [lindex $fields 3]]
+            dict set sizes [lindex $fields 0] [lrange $fields 2 4]
         }
     }
     return $sizes
@@ -223,9 +223,9 @@ proc noise_formula::check {name netlist folder source {resistors linear}} {
         if {![dict exists $sizes $capacitor] || ![dict exists $sizes $resistor]} {
             error "the sizing table has no $capacitor or $resistor"
         }
-        lassign [dict get $sizes $capacitor] side
+        lassign [dict get $sizes $capacitor] side - units
         lassign [dict get $sizes $resistor] width length
-        set c [expr {$mim_density * $side * $side}]
+        set c [expr {$mim_density * $side * $side * $units}]
         set r [expr {[dict get $sizing::estimate xhigh_sheet] * $length / $width}]
         set fp [expr {1.0 / (2 * acos(-1) * $r * ($c + $cgg))}]
         set x [expr {$frequency / $fp}]

@@ -238,12 +238,12 @@ N -20 780 -50 780 {lab=G14}
 C {lab_pin.sym} -50 780 0 0 {name=l39 sig_type=std_logic lab=G14}
 N 20 780 50 780 {lab=VSS}
 C {lab_pin.sym} 50 780 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 780 0 0 {name=C13 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 780 0 0 {name=C13 model=cap_mim_m3_1 W=12.5 L=12.5 MF=4 spiceprefix=X}
 N 300 750 300 730 {lab=X13}
 C {lab_pin.sym} 300 730 0 1 {name=l41 sig_type=std_logic lab=X13}
 N 300 810 300 830 {lab=INP}
 C {lab_pin.sym} 300 830 0 1 {name=l42 sig_type=std_logic lab=INP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 780 0 0 {name=C14 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 780 0 0 {name=C14 model=cap_mim_m3_1 W=12.5 L=12.5 MF=4 spiceprefix=X}
 N 600 750 600 730 {lab=X14}
 C {lab_pin.sym} 600 730 0 1 {name=l43 sig_type=std_logic lab=X14}
 N 600 810 600 830 {lab=INN}

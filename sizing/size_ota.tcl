@@ -7,7 +7,8 @@ namespace eval sizing {
 
     # estimates that the layout must prove, per output unless named otherwise, and the values
     # that the schematic set: the junctions and switches on each output, read from its output
-    # admittance, and the level diode and resistor of the cascode gates
+    # admittance, and the level diode and resistor of the cascode gates. The placed cell carries
+    # 6 fF of c_wire on each output before routing (OTA layout, Parasitic estimate).
     variable estimate {
         c_wire 0.05e-12
         c_sense 0.05e-12
@@ -47,7 +48,8 @@ namespace eval sizing {
         push_source {2 2 4}
         tail_coupling_side 14.22
         tail_bias_l 324.5
-        bottom_coupling_side 25
+        bottom_coupling_side 12.5
+        bottom_coupling_units 4
         bottom_bias_l 324.5
         sense_side 7
         ref_n {1 4 8 16 8}
@@ -505,7 +507,8 @@ proc sizing::drawn_design {tables corners design} {
     dict set design push_source $push_source
     dict set design cb [expr {2.0e-15 * $tail_coupling_side ** 2}]
     dict set design rb [expr {[dict get $estimate xhigh_sheet] * $tail_bias_l / 0.35}]
-    dict set design cp [expr {2.0e-15 * $bottom_coupling_side ** 2}]
+    dict set design cp [expr {2.0e-15 * $bottom_coupling_units * $bottom_coupling_side ** 2}]
+    dict set design cp_units [list $bottom_coupling_units $bottom_coupling_side]
     dict set design rp [expr {[dict get $estimate xhigh_sheet] * $bottom_bias_l / 0.35}]
     dict set design c_sense [expr {2.0e-15 * $sense_side ** 2}]
     dict set design ref_n $ref_n
@@ -828,9 +831,10 @@ proc sizing::telescopic_devices {tables corners design} {
         lappend rows [list $name res_xhigh_po 0.35 [format %.1f [expr {0.35 * $squares}]] 1 0 - "booster gate bias, [format %.2f [expr {$rb / 1e6}]] MOhm"]
     }
     set cp_pf [expr {$cp * 1e12}]
-    set side [format %.2f [expr {sqrt($cp / 2.0e-15)}]]
+    lassign $cp_units units side
+    set side [format %.2f $side]
     foreach name {C13 C14} {
-        lappend rows [list $name cap_mim_m3_1 $side $side 1 0 - "push-pull gate coupling, [format %.3f $cp_pf] pF"]
+        lappend rows [list $name cap_mim_m3_1 $side $side $units 0 - "push-pull gate coupling, [format %.3f $cp_pf] pF"]
     }
     set squares [expr {$rp / [dict get $estimate xhigh_sheet]}]
     foreach name {R13 R14} {
