@@ -10,16 +10,22 @@ XSCHEM = xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1' --tcl 
 CONFIGS = primitives ota por
 SIGNOFF_RUNS = $(CONFIGS:%=build/signoff-%.out)
 
-.PHONY: all layout netlists test signoff mc mc-report crossings print-pdk-root check-centroid check-rings check-gmid check-noise check-pd tables sizes clean
+.PHONY: all layout netlists test signoff mc mc-report crossings print-pdk-root check-centroid check-rings check-rings-ota check-gmid check-noise check-pd placed-caps tables sizes clean
 
 all: layout netlists signoff
 
-layout: build/mag/primitives.done
+layout: build/mag/primitives.done build/mag/ota_classab.done
 
 build/mag/primitives.done: layout/primitives.tcl layout/sweep.tcl $(LIBRARY)
 	rm -rf build/mag
 	mkdir -p build
 	$(MAGIC) layout/primitives.tcl < /dev/null > build/primitives.out 2>&1 || { cat build/primitives.out; exit 1; }
+	touch $@
+
+# the placed OTA, whose cells are named ota_* beside the sweep cells
+build/mag/ota_classab.done: build/mag/primitives.done layout/ota_classab.tcl $(LIBRARY)
+	rm -f build/mag/ota_*.mag
+	$(MAGIC) layout/ota_classab.tcl < /dev/null > build/ota_classab.out 2>&1 || { cat build/ota_classab.out; exit 1; }
 	touch $@
 
 netlists: netlist/prim/primitives.done netlist/ota_classab.spice
@@ -64,14 +70,36 @@ check-noise: netlist/ota_classab.spice
 	tclsh checks/noise_formula.tcl --corner tt
 	tclsh checks/noise_formula.tcl --corner ss_hot
 
+# the devices of the placed OTA, and their capacitances and the wiring's, against the schematic's
+PLACED_NETS = OUTP OUTN tail vctrl
+
+build/pex_placed/ota_classab.spice: build/mag/ota_classab.done layout/extract_placed.tcl
+	rm -rf build/pex_placed
+	$(MAGIC) layout/extract_placed.tcl < /dev/null > build/extract_placed.out 2>&1 || { cat build/extract_placed.out; exit 1; }
+
+placed-caps: build/pex_placed/ota_classab.spice netlist/ota_classab.spice
+	tclsh checks/placed_devices.tcl netlist/ota_classab.spice $<
+	tclsh checks/node_caps.tcl --corner tt netlist/ota_classab.spice $< $(PLACED_NETS)
+	tclsh checks/node_caps.tcl --corner ss_hot netlist/ota_classab.spice $< $(PLACED_NETS)
+
 check-pd: netlist/ota_classab.spice
 	tclsh checks/pd_state.tcl
 
-check-rings: layout
+check-rings: layout check-rings-ota
 	tclsh checks/ringnets.tcl build/mag/gr_*.mag
 
+check-rings-ota: layout
+	tclsh checks/rings.tcl build/mag/ota_classab.mag
+
+# The placed OTA is not routed, so its drc runs apart from the OTA's rows, which stay on the
+# schematic, in a folder of its own.
 signoff: layout netlists
-	@failed=0; for config in $(CONFIGS); do \
+	@failed=0; start=$$(date +%s); \
+	signoff run signoff/ota.toml -D placed=build/mag/ota_classab.mag --only drc --out build/signoff/ota-placed > build/signoff-ota-placed.out 2>&1; status=$$?; \
+	echo "ota placed: $$(tail -n 1 build/signoff-ota-placed.out) ($$(( $$(date +%s) - start )) s); $$(grep '^ota_classab: ' build/ota_classab.out), against 15000 um2 of the area row"; \
+	[ $$status -eq 0 ] && python3 -c 'import json, sys; sys.exit(json.load(open(sys.argv[1]))["checks"]["drc"]["status"] != "pass")' \
+	    build/signoff/ota-placed/report.json || { failed=1; cat build/signoff-ota-placed.out; }; \
+	for config in $(CONFIGS); do \
 	    start=$$(date +%s); \
 	    signoff run signoff/$$config.toml > build/signoff-$$config.out 2>&1; status=$$?; \
 	    echo "$$config: $$(tail -n 1 build/signoff-$$config.out) ($$(( $$(date +%s) - start )) s)"; \

@@ -76,6 +76,9 @@ namespace eval lathecells::rules {
     variable m3_space 0.3
     variable m4_space 0.3
 
+    # least widths (li.1, m1.1, m2.1, m3.1, m4.1) of the layers that carry port labels
+    variable least_width [dict create locali 0.17 metal1 0.14 metal2 0.14 metal3 0.3 metal4 0.3]
+
     # library choices, not kit rules
     variable level_pitch 0.75
     variable bar_w 0.30

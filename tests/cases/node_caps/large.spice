@@ -1,0 +1,5 @@
+* OUT drives the gate of one nfet and of a pfet beside it
+.subckt pair VDD VSS IN OUT
+XM1 OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XM2 VSS OUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+.ends

@@ -8,7 +8,7 @@ error that names the parameter, and no `.mag` is written. `magic::gencell` place
 primitives from Magic's parameter dialog.
 
 The primitives are the guard ring, the common-centroid pair, the cascoded mirror, the MIM
-unit array and the res_xhigh_po ladder.
+unit array, the res_xhigh_po ladder, the row of unit devices and the series stack.
 
 ## Guard ring
 
@@ -229,11 +229,76 @@ dummy, because both heads are on one net, and connects it to `B` as intended.
 Note that in Magic's SKY130 technology `xhrpoly` is res_high_po of about 320 ohm per
 square, and the 2 kohm per square res_xhigh_po is `uhrpoly`. The ladder uses `uhrpoly`.
 
+## Unit row
+
+`units` draws a row of separate transistors of nfet_g5v0d10v5 or pfet_g5v0d10v5 for
+switches, logic and single cascodes. Each unit is one device with one finger, drawn by the
+kit's generator with its gate contacts at the top and at the bottom, and the units stand
+0.30 um apart in diffusion on a pitch of `l` plus 0.88 um. Dummies at both ends are covered
+by metal1 that ties every terminal to the body. The row sits in a tap ring of its type, or
+between tap strips with `ring 0`. `units_netlist` writes one line for each unit and each
+dummy.
+
+| parameter | values | meaning |
+|---|---|---|
+| `device` | `n`, `p` | nfet_g5v0d10v5 or pfet_g5v0d10v5 |
+| `w` | 0.42 um to 20 um on the 10 nm grid | width of each unit |
+| `l` | 0.5 um to 20 um on the 10 nm grid | gate length |
+| `count` | 1 to 32 | units in the row |
+| `dummies` | 0 to 4 | dummy units at each end |
+| `ring` | 0, 1 | tap strips under and over the row, or the tap ring of its type |
+
+| port | net |
+|---|---|
+| `D1` ... `Dn` | drain of each unit, labelled on the metal1 of its left contact |
+| `G1` ... `Gn` | gate of each unit, labelled on the metal1 of its upper gate contact |
+| `S1` ... `Sn` | source of each unit, labelled on the metal1 of its right contact |
+| `B` | the ring, or the lower tap strip with `ring 0` |
+
+Widths and lengths lie on the 10 nm grid, because the generator centres each device on the
+origin and would draw a size of an odd number of 5 nm steps 5 nm too large. The generator
+prints one "Device bounding box" line for each device and once "Box tool must be present",
+and after it has run Magic's `units` command can fail with an empty message, so a script
+that places unit rows sets `units internal` before it makes them.
+
+## Series stack
+
+`stack` draws a series-parallel device for bias references: levels in series, each of fingers
+in parallel, all on one gate. Each finger is an upright diffusion strip, and each level is one
+gate bar across every strip, with a row of contacts and a metal1 strap between neighbouring bars
+and at both ends, so that all fingers of a level share its two nodes as the schematic's devices
+of one level with m equal to the fingers do. The gate bars end in poly contacts under a metal1
+column right of the fingers. The dummy strips at both ends have their gates and diffusion on B,
+and a tap strip crosses the array between levels wherever a diffusion would otherwise lie more
+than 15 um from a tap. `stack_netlist` writes one line for each finger of each level and each
+dummy.
+
+| parameter | values | meaning |
+|---|---|---|
+| `device` | `n`, `p` | nfet_g5v0d10v5 or pfet_g5v0d10v5 |
+| `w` | 0.42 um to 20 um | width of each finger |
+| `l` | 0.5 um to 20 um | gate length |
+| `series` | 1 to 16 | levels in series |
+| `parallel` | 1 to 32 | fingers of each level |
+| `dummies` | 0 to 4 | dummy fingers at each end of every level |
+| `ring` | 0, 1 | tap strips under and over the array, or the tap ring of its type |
+
+| port | net |
+|---|---|
+| `T0` | the top end, labelled on its metal1 strap |
+| `T1` ... `Tn-1` | the nodes between levels, each on its strap |
+| `Tn` | the bottom end |
+| `G` | the gate, on the metal1 column right of the fingers |
+| `B` | the ring, or the lower tap strip with `ring 0` |
+
+The cell draws nothing on metal2 or above, so the level above may drop vias onto any port.
+
 ## Sweep cells
 
 `layout/primitives.tcl` builds the cells below, named from their parameters, and
 `signoff/primitives.toml` signs them off. The areas are those of the runs in Sign-off runs,
-21 December 2026, second step. Every cell passes the PDK's KLayout deck and Magic's full
+21 December 2026, second step, and for the unit rows and stacks of the run in Placement runs,
+23 December 2026. Every cell passes the PDK's KLayout deck and Magic's full
 rules, and every cell that holds a device passes LVS with device sizes and extraction. The
 ring cells hold no device, which the LVS of `signoff` does not accept, so
 `checks/ringnets.tcl` holds each ring to one net for each of its ports and the row stays in
@@ -271,6 +336,21 @@ that failed DRC before the repairs described under Common-centroid pair.
 | `lad_w0p35_l50_u16_t9x10` | divider of the ratio testbench, one dummy at each end | 932.4 |
 | `lad_w1p41_l8_u6_t1x3x5` | taps on the top joints only | 238.1 |
 | `lad_w5p73_l100_u3_t1x2_d2` | widest and longest unit, two dummies at each end | 4791.7 |
+| `un_n_w0p42_l0p5_c1` | smallest nfet unit | 18.8 |
+| `un_p_w0p42_l0p5_c1_d0_open` | smallest pfet unit, no dummies, no ring | 6.3 |
+| `un_n_w1_l0p5_c4` | four units of the OTA's switches | 38.0 |
+| `un_p_w2_l1_c6_d2` | two dummies at each end | 108.1 |
+| `un_n_w20_l20_c2_open` | largest nfet units, open | 1908.4 |
+| `un_p_w20_l20_c2_d0` | largest pfet units, no dummies | 1014.3 |
+| `un_p_w5_l0p5_c32_d4_open` | longest row, four dummies at each end, open | 456.2 |
+| `st_n_w0p42_l0p5_s1_p1_d0_open` | smallest stack, one finger, no dummies, no ring | 6.1 |
+| `st_p_w0p42_l0p5_s2_p2` | smallest pfet stack of two levels | 28.1 |
+| `st_n_w1_l4_s8_p16` | the OTA's MN0, 8 levels of 16 fingers | 983.1 |
+| `st_n_w1_l4_s8_p16_open` | the same, open | 979.6 |
+| `st_p_w2_l2_s8_p8` | the OTA's MP0, 8 levels of 8 fingers | 562.1 |
+| `st_p_w10p17_l10p465_s13_p28_d2_open` | random draw whose gate contacts fell between grid points | 50298 |
+| `st_p_w20_l20_s3_p2_d4` | largest fingers, four dummies at each end | 13585 |
+| `st_n_w0p6_l4_s16_p32_d2` | most levels and fingers | 2641.5 |
 
 ## Testbenches
 
