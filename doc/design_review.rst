@@ -19,11 +19,13 @@ the repair of V1, W13 of the settling testbench, and W14 of the check of
 the power-down state. T3, U1, U3 and U4 are described in Design review of
 the plan, Review of the third revision (T3) and Review of the fourth
 revision. W15 to W18 are findings of the redesign of the booster and the
-tail reference, the fourth part of the fifth step.
+tail reference, the fourth part of the fifth step. T5 is described in Design
+review of the plan, Review of the third revision, and W19 to W22 are
+findings of the placement of the OTA, the sixth step.
 
 The steps are those of the architecture, Order of work. The project is in
-step 5, so the covering tests of the layouts and of the POR are not built
-yet. A part that is not built yet stays on the pending list in
+step 6, the OTA is placed but not routed, and the covering tests of the
+routed layouts and of the POR are not built yet. A part that is not built yet stays on the pending list in
 ``signoff/pending`` until the step that brings its test, in rows narrowed
 from its locked row (for example one ``ota:spec`` row for each OTA row of
 the specification, and an ``ota:spec:ROW/schematic`` row where the
@@ -828,3 +830,56 @@ schematic misses the row).
      - PD turns on a pull-down on each of the two nodes (MSB5, MSB6); the
        power-down state check passes at every corner.
      - ``pd_state-3.1`` and ``make check-pd``.
+   * - T5. The ring check could not find the pair in an unrouted cell
+     - The check finds the input pair by the nets of its gates, and the
+       placed cell of step 6 has no routing, so it would either fall back
+       to cell names or pass a cell with no pair.
+     - serious
+     - The placement labels every port of every primitive in the top cell
+       with its net of the flattened schematic (OTA layout, Labels of the
+       unrouted cell). The check flattens the cell with its top labels
+       alone, so that no port label of a primitive can name a net, takes
+       every transistor gated by INP or INN as the pair, and fails a cell
+       with no device gated by either.
+     - ``rings-6`` in ``tests/rings.test`` (the cell with other nets,
+       INP only, and a wrapper whose labels name no net once it is placed
+       as a subcell), ``rings-ota`` on the placed OTA, and the fault
+       ``ring_removed``, which ``make check-rings-ota`` catches.
+   * - W19. Magic moved the placement's labels off their layers
+     - A label that the top cell drew over a subcell's port, with no paint
+       of its own under it, was moved by Magic to the space layer ("Moving
+       label VSS from metal1 to space"), so it named no net of the
+       flattened cell.
+     - serious
+     - ``lathecells::place`` paints a patch of the port's layer under each
+       label, no wider than the port or the layer's least width.
+     - ``rings-ota`` and the placed cell's DRC in ``make signoff``.
+   * - W20. A tail redrawn for the pair primitive lost a tenth of its current
+     - The tail of 21 units of 2/2 µm a side cannot be a common-centroid
+       pair, which takes an even count. Redrawn as 14 units of 3/2 µm, the
+       same W/L, it read a gbw of 5.99 MHz at ss_hot against 6.61 MHz,
+       because units of another width fall in another bin of the model
+       and no longer match the reference's units of 2/2 µm.
+     - serious
+     - The tail keeps its units of 2/2 µm, drawn as two series stacks of
+       one level of 21 fingers, one a side. M9 and M10 need not match each
+       other, because only their sum reaches the pair.
+     - The run of the scratch netlist in Placement runs, 23 December 2026.
+   * - W21. A coupling capacitor larger than the MIM array's unit
+     - C13 and C14 were single MIM devices of 25 µm, above the 20 µm unit
+       that ``mimarray`` allows, and four units of 12.5 µm differ from one
+       of 25 µm by their perimeter, 1.5 % of the capacitance, more than
+       the 1 % of LVS.
+     - moderate
+     - The schematic draws each as four units of 12.5 µm (MF=4), and the
+       placement as an array of four.
+     - The runs of the schematic in Placement runs, 23 December 2026.
+   * - W22. The placed cell is half as large again as the area row
+     - The placed OTA, before routing, covers 23 307 µm² against the
+       area stretch row's 15 000 µm². The cells alone add up to about
+       11 300 µm², and the symmetric columns, the guard ring of every
+       group and the two supply rings take the rest.
+     - moderate
+     - Printed by ``make signoff`` against the row, and kept as a miss of
+       a stretch row. The OTA layout page says what would shrink it.
+     - The line ``ota placed`` of ``make signoff``.

@@ -9,9 +9,10 @@ of a 3.3 V capacitive MEMS readout are built from it.
 | `ota_classab` | Fully differential tail-current-booster class-AB OTA with a boost mode, a static-tail mode, double-sampling CMFB and power-down |
 | `por_bor` | Power-on reset and brown-out monitor that holds the interface in power-down until the supply is good |
 
-The five primitives are drawn: the guard ring (`guardring`), the common-centroid pair
-(`diffpair`), the cascoded mirror (`mirror`), the MIM unit array (`mimarray`) and the
-res_xhigh_po ladder (`ladder`). Their sweep cells pass DRC, LVS and extraction in
+Seven primitives are drawn: the guard ring (`guardring`), the common-centroid pair
+(`diffpair`), the cascoded mirror (`mirror`), the MIM unit array (`mimarray`), the
+res_xhigh_po ladder (`ladder`), the row of unit devices (`units`) and the series stack
+(`stack`). Their sweep cells pass DRC, LVS and extraction in
 `signoff run signoff/primitives.toml`, except the LVS of the ring cells, which holds no
 device and stays open with a `tool:` row.
 
@@ -27,7 +28,10 @@ mismatch row over 300 samples outside CI and writes its report to `runs/`, `make
 runs the ac testbench at the crossing corners of `signoff/ota_crossings.toml`, and `make
 check-pd` checks the power-down state at every corner. The OTA sizing page in `doc/` gives the tables, the
 study of both candidate topologies, the design and the predicted figures beside those of the
-schematic. The OTA has no layout yet and the POR is not built yet. Every part of the plan that is
+schematic. `layout/ota_classab.tcl` places the OTA from the primitives (the OTA layout page in
+`doc/`); the cell is not routed yet, so `make signoff` runs its DRC apart and prints its area,
+`make check-rings-ota` checks the input pair's guard ring, and `make placed-caps` compares its
+devices and capacitances with the schematic's. The POR is not built yet. Every part of the plan that is
 not built yet, and every row that the schematic misses, is listed in `signoff/pending`.
 
 ## Tools

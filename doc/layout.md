@@ -46,3 +46,46 @@ label off a layer that the cell does not paint under it. The ring check reads th
 | ring check | `make check-rings-ota` | an input pair that is not enclosed by a closed tap ring of its type |
 | placed devices | `tclsh checks/placed_devices.tcl`, in `make placed-caps` and the test `placed_devices-ota` | a kind of device whose total width, MIM area or resistor length differs between the schematic and the extracted placement, dummies left out |
 | node capacitances | `tclsh checks/node_caps.tcl`, in `make placed-caps` | nothing fails; it prints the capacitance estimates of chosen nets in both netlists |
+
+## Area
+
+The placed cell is 145.94 µm by 159.71 µm, 23 307 µm², against the area stretch row's
+15 000 µm² (Placement runs, 23 December 2026). Its cells alone cover about 11 300 µm²: the input
+pair in its two rings 1108 µm², the MIM arrays 3156 µm², the ladders 2285 µm², the bias stacks
+2306 µm² and the unit rows and pairs the rest. The symmetric columns leave empty space beside
+the core below the split rows and in the bottom band, and every group has a ring of its own.
+The MIM arrays draw metal3 and metal4 only, and the stacks and unit rows draw nothing above
+metal1, so the capacitors could stand over the bias stacks and the unit rows, and neighbouring
+rows of one type could share a ring. These were not tried in this step.
+
+## Parasitic estimate
+
+`make placed-caps` extracts the placed cell flat, with its top labels alone, so that nodes of one
+name join as routing will join them, and compares it with the schematic. Every kind of device
+agrees in total width, MIM area and resistor length, with the layout's 126 dummies and the
+CMFB's two dummy switches left out. The node capacitance check prices the junctions and gates of
+each net at the kit's zero-bias values. At ss_hot:
+
+| net | junction, schematic (µm²) | junction, placed (µm²) | devices, schematic (fF) | devices, placed (fF) | wiring, placed (fF) |
+|---|---|---|---|---|---|
+| OUTP, OUTN | 6.09 | 6.09 | 10.1 | 10.1 | 6.0 |
+| xcore_D1, xcore_D2 | 72.5 | 101.5 | 112.2 | 157.1 | 54.1 and 53.0 |
+| xcore_S5 | 10.4 | 26.5 | 17.9 | 45.1 | 23.8 |
+| tail | 164.0 | 94.4 | 256.1 | 261.3 | 105.5 |
+| vctrl | 2.61 | 2.61 | 119.1 | 119.1 | 24.6 |
+
+The sizing counts 50 fF of wiring on each output (`c_wire`), of which the placed cell carries
+6 fF before routing, and the devices on the outputs are the schematic's. The sizing counts no
+capacitance on `tail` and `vctrl` and none but the devices' own on the cascode nodes. There the
+placement adds about 100 fF to each drain of the input pair, from the drains of the pair's four
+dummies, the drain columns of its two rows and their bars, and about 51 fF to each bottom source.
+The tail node gains 5 fF, the gates of the pair's dummies less the junctions that its stacks
+share.
+
+The ac testbench on the extracted placed netlist at ss_hot (`signoff sim` with that netlist in
+place of the schematic, 30 samples) reads a gbw of 6.458 MHz against 6.612 MHz on the
+schematic, a phase margin of 79.3° with 1 pF against 82.9°, and in the worst sample a gbw of
+6.298 MHz against 6.492 MHz: the gbw_mc_ss_hot margin falls from 8.2 % to 5.0 % before routing.
+Adding the cascode nodes' 99 fF and 51 fF to the sizing's pole estimate made its search choose
+no design that met the pm and iq rows together, so the estimate was not changed, and the
+routed cell of step 7 is the next figure to read.

@@ -308,7 +308,8 @@ would also remove the tail's spread over mismatch (design review, W7).
 
 Each NMOS current source on `vctrl` (M7, M8, ten units of 1 µm by 2 µm) has a push-pull device
 beside it on the cascode source (M13, M14, 20 µm by 1 µm). The gate of M13 is coupled to INP
-and that of M14 to INN through 1.25 pF (C13, C14, 25 µm on a side) and biased through 1.85 MΩ
+and that of M14 to INN through 1.25 pF (C13, C14, each four MIM units of 12.5 µm, since the MIM
+array's unit is at most 20 µm) and biased through 1.85 MΩ
 (R13, R14) from `vpp`, the gate of the diode MNP (2.5 µm by 1 µm), which four tail units in
 series feed from `vbp` with 0.15 µA, so each push-pull device carries 1.22 µA at tt, about a
 tenth of its side's bottom current, in weak inversion. A falling input raises its own side's
@@ -350,6 +351,15 @@ stage (half the GBW), and the slow term α/(1+α) · fp/fc is a hand figure.
 | D. 11 units of 1/2 coupled, 0.8 pF, 1.85 MΩ from vctrl, tail 22 | 12.99 ff_hot | 2.16 ff_hot | 149 | 28.36 ff_hot | 31.1 ff_cold | 6.77 | 23.2 | not settled | 13.0 ss_cold | α 0.4, fp 100 kHz: 0.8 % |
 | E. as D with 1.25 pF, 0.46 MΩ, stacks of 8, tail 21 | 13.00 ff_hot | 2.17 ff_hot | 139 (ff_hot) | 27.62 ff_hot (ff_hot only) | 7.8 (ff_hot only) | 6.62 | 23.4, 49.9 at tt with linear resistors | 9756 | not run | α 0.4, fp 266 kHz: 2.2 % |
 | F. chosen: push-pull 20/1 at 1.22 µA from vpp, 1.25 pF, 1.85 MΩ, stacks of 8, tail 21 | 12.62 ss_hot | 2.19 ff_hot | 185 (ss_cold) | 27.84 ff_hot | 23.8 ss_cold | 6.61 | 23.3, 26.3 at ff_hot with linear resistors | 7811 at tt_cold only; not settled at six corners | 12.5 ss_cold | α 0.13, fp 67 kHz: 0.23 % |
+| G. as F with R13 and R14 halved to 0.93 MΩ | 12.60 tt_hot | 2.16 ff_hot | 186 (ss_cold) | 27.84 ff_hot | 24.2 ss_cold | 6.62 | 23.3 | not settled at ss_cold and ss_hot; 9676 at tt, 7529 to 9762 at the other four | not run | α 0.13, fp 134 kHz: 0.46 % |
+
+G was run after F was chosen (Placement runs, 23 December 2026), on a scratch netlist with C13
+and C14 of one unit each. Its settling reads at five corners of seven within the 20 µs phase,
+but at ss_hot its error is still 0.34 mV at 10 µs against a band of 0.15 mV, about the slow term
+of F with a time constant of 2.2 µs in place of 2.8 µs, and its boost falls to 2.16. With
+linear resistors the white floor at ff_hot, less its 1/f part, rises from 19.67 nV/√Hz to
+20.83 nV/√Hz, noise that the sign-off leaves out. G gains too little to be worth its noise and
+boost, so F was kept.
 
 A is missed on slew, boost and vocm. B's push-pull share is too small for the boost. C and D
 meet slew and boost, but every bottom device is coupled, so α is large: D's slow term of 0.6 %
