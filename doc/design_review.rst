@@ -813,13 +813,14 @@ schematic misses the row).
        0.46 MΩ it settled in 9.6 µs, but failed the noise row (W15).
      - serious
      - Partly fixed. The weak-inversion push-pull devices keep α near
-       0.13, a slow term of about 0.23 % of the step by hand (α/(1+α)
-       fp/fc with fp of 67 kHz and fc of 3.3 MHz), but the schematic keeps
-       about 0.6 % with 2.8 µs at tt and reads a settling time only at
-       tt_cold (7811 ns). Bias resistors of 0.93 MΩ settled at tt in
-       9667 ns in a scratch run at one corner and are the next step.
-     - The settle testbench at every corner (Booster runs, 23 December
-       2026); the settle stretch row stays missed.
+       0.13, and their bias resistors were halved to 0.93 MΩ in the sixth
+       step, which halves the slow term's time constant: with 1.85 MΩ the
+       settling could not be read at ss_cold and ss_hot even in a 40 µs
+       phase, and with 0.93 MΩ it reads at every corner in a 40 µs phase,
+       7553 ns to 14062 ns, and at five of seven in the sign-off's 20 µs.
+     - The settle testbench at every corner with ``--at tamp=40u``
+       (Placement runs, 23 December 2026); the settle stretch row stays
+       missed.
    * - W18. A node held only by a kit resistor moved with gmin
      - With PD high, the coupling node of each push-pull gate (``x13``,
        ``x14``), held at ``vpp`` only through the xhigh_po resistor, moved
@@ -875,9 +876,9 @@ schematic misses the row).
        placement as an array of four.
      - The runs of the schematic in Placement runs, 23 December 2026.
    * - W22. The placed cell is half as large again as the area row
-     - The placed OTA, before routing, covers 23 307 µm² against the
+     - The placed OTA, before routing, covers 22 777 µm² against the
        area stretch row's 15 000 µm². The cells alone add up to about
-       11 300 µm², and the symmetric columns, the guard ring of every
+       11 000 µm², and the symmetric columns, the guard ring of every
        group and the two supply rings take the rest.
      - moderate
      - Printed by ``make signoff`` against the row, and kept as a miss of

@@ -155,7 +155,7 @@ proc ota::make_cells {} {
     }
     foreach side {1 2} {
         set gate [dict get {1 xcore_X13 2 xcore_X14} $side]
-        cell ota_push_res$side ladder {width 0.35 length 81.125 units 4 taps {} dummies 1} [list T0 vpp T1 $gate B VSS]
+        cell ota_push_res$side ladder {width 0.35 length 81.125 units 2 taps {} dummies 1} [list T0 vpp T1 $gate B VSS]
         cell ota_tail_res$side ladder {width 0.35 length 81.125 units 4 taps {} dummies 1} [list T0 vbp T1 xtail_X$side B VSS]
     }
 

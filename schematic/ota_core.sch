@@ -248,14 +248,14 @@ N 600 750 600 730 {lab=X14}
 C {lab_pin.sym} 600 730 0 1 {name=l43 sig_type=std_logic lab=X14}
 N 600 810 600 830 {lab=INN}
 C {lab_pin.sym} 600 830 0 1 {name=l44 sig_type=std_logic lab=INN}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1040 0 0 {name=R13 L=324.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1040 0 0 {name=R13 L=162.25 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 0 1010 0 990 {lab=X13}
 C {lab_pin.sym} 0 990 0 1 {name=l45 sig_type=std_logic lab=X13}
 N 0 1070 0 1090 {lab=VPP}
 C {lab_pin.sym} 0 1090 0 1 {name=l46 sig_type=std_logic lab=VPP}
 N -20 1040 -50 1040 {lab=VSS}
 C {lab_pin.sym} -50 1040 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 1040 0 0 {name=R14 L=324.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 1040 0 0 {name=R14 L=162.25 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 300 1010 300 990 {lab=X14}
 C {lab_pin.sym} 300 990 0 1 {name=l48 sig_type=std_logic lab=X14}
 N 300 1070 300 1090 {lab=VPP}

@@ -50,7 +50,7 @@ namespace eval sizing {
         tail_bias_l 324.5
         bottom_coupling_side 12.5
         bottom_coupling_units 4
-        bottom_bias_l 324.5
+        bottom_bias_l 162.25
         sense_side 7
         ref_n {1 4 8 16 8}
         ref_p {2 2 8 8}

@@ -49,9 +49,9 @@ label off a layer that the cell does not paint under it. The ring check reads th
 
 ## Area
 
-The placed cell is 145.94 µm by 159.71 µm, 23 307 µm², against the area stretch row's
-15 000 µm² (Placement runs, 23 December 2026). Its cells alone cover about 11 300 µm²: the input
-pair in its two rings 1108 µm², the MIM arrays 3156 µm², the ladders 2285 µm², the bias stacks
+The placed cell is 142.62 µm by 159.71 µm, 22 777 µm², against the area stretch row's
+15 000 µm² (Placement runs, 23 December 2026). Its cells alone cover about 11 000 µm²: the input
+pair in its two rings 1108 µm², the MIM arrays 3156 µm², the ladders 1996 µm², the bias stacks
 2306 µm² and the unit rows and pairs the rest. The symmetric columns leave empty space beside
 the core below the split rows and in the bottom band, and every group has a ring of its own.
 The MIM arrays draw metal3 and metal4 only, and the stacks and unit rows draw nothing above
@@ -83,9 +83,13 @@ The tail node gains 5 fF, the gates of the pair's dummies less the junctions tha
 share.
 
 The ac testbench on the extracted placed netlist at ss_hot (`signoff sim` with that netlist in
-place of the schematic, 30 samples) reads a gbw of 6.458 MHz against 6.612 MHz on the
-schematic, a phase margin of 79.3° with 1 pF against 82.9°, and in the worst sample a gbw of
-6.298 MHz against 6.492 MHz: the gbw_mc_ss_hot margin falls from 8.2 % to 5.0 % before routing.
+place of the schematic, 30 samples) reads a gbw of 6.461 MHz against 6.616 MHz on the
+schematic, a phase margin of 79.4° with 1 pF against 83.0°, and in the worst sample a gbw of
+6.266 MHz against 6.496 MHz: the gbw_mc_ss_hot margin falls from 8.3 % to 4.4 % before routing.
+The samples of the extracted netlist are not those of the schematic, because its devices are
+others; the same run on the placement with R13 and R14 of four units read 6.298 MHz in its
+worst sample. The cascode nodes, not the outputs, cost most of the gbw and the phase margin, so
+the drains of the pair are the nets to keep short in the routing.
 Adding the cascode nodes' 99 fF and 51 fF to the sizing's pole estimate made its search choose
 no design that met the pm and iq rows together, so the estimate was not changed, and the
 routed cell of step 7 is the next figure to read.

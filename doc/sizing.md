@@ -309,7 +309,7 @@ would also remove the tail's spread over mismatch (design review, W7).
 Each NMOS current source on `vctrl` (M7, M8, ten units of 1 µm by 2 µm) has a push-pull device
 beside it on the cascode source (M13, M14, 20 µm by 1 µm). The gate of M13 is coupled to INP
 and that of M14 to INN through 1.25 pF (C13, C14, each four MIM units of 12.5 µm, since the MIM
-array's unit is at most 20 µm) and biased through 1.85 MΩ
+array's unit is at most 20 µm) and biased through 0.93 MΩ
 (R13, R14) from `vpp`, the gate of the diode MNP (2.5 µm by 1 µm), which four tail units in
 series feed from `vbp` with 0.15 µA, so each push-pull device carries 1.22 µA at tt, about a
 tenth of its side's bottom current, in weak inversion. A falling input raises its own side's
@@ -350,16 +350,17 @@ stage (half the GBW), and the slow term α/(1+α) · fp/fc is a hand figure.
 | C. all 23 bottom units coupled, 1.25 pF, 1.85 MΩ from vctrl, tail 2/2 | 11.97 ff_hot | 2.10 ff_hot | 139 | 27.18 ff_hot | 26.6 ss_cold | 6.48 | 17.9, 0 at ff_cold | not run | 15.0 ss_cold | α 0.34, fp 57 kHz: 0.4 % |
 | D. 11 units of 1/2 coupled, 0.8 pF, 1.85 MΩ from vctrl, tail 22 | 12.99 ff_hot | 2.16 ff_hot | 149 | 28.36 ff_hot | 31.1 ff_cold | 6.77 | 23.2 | not settled | 13.0 ss_cold | α 0.4, fp 100 kHz: 0.8 % |
 | E. as D with 1.25 pF, 0.46 MΩ, stacks of 8, tail 21 | 13.00 ff_hot | 2.17 ff_hot | 139 (ff_hot) | 27.62 ff_hot (ff_hot only) | 7.8 (ff_hot only) | 6.62 | 23.4, 49.9 at tt with linear resistors | 9756 | not run | α 0.4, fp 266 kHz: 2.2 % |
-| F. chosen: push-pull 20/1 at 1.22 µA from vpp, 1.25 pF, 1.85 MΩ, stacks of 8, tail 21 | 12.62 ss_hot | 2.19 ff_hot | 185 (ss_cold) | 27.84 ff_hot | 23.8 ss_cold | 6.61 | 23.3, 26.3 at ff_hot with linear resistors | 7811 at tt_cold only; not settled at six corners | 12.5 ss_cold | α 0.13, fp 67 kHz: 0.23 % |
-| G. as F with R13 and R14 halved to 0.93 MΩ | 12.60 tt_hot | 2.16 ff_hot | 186 (ss_cold) | 27.84 ff_hot | 24.2 ss_cold | 6.62 | 23.3 | not settled at ss_cold and ss_hot; 9676 at tt, 7529 to 9762 at the other four | not run | α 0.13, fp 134 kHz: 0.46 % |
+| F. push-pull 20/1 at 1.22 µA from vpp, 1.25 pF, 1.85 MΩ, stacks of 8, tail 21 | 12.62 ss_hot | 2.19 ff_hot | 185 (ss_cold) | 27.84 ff_hot | 23.8 ss_cold | 6.61 | 23.3, 26.3 at ff_hot with linear resistors | 7811 at tt_cold only; with a phase of 40 µs, 6563 to 12622 at five corners and not settled at ss_cold and ss_hot | 12.5 ss_cold | α 0.13, fp 67 kHz: 0.23 % |
+| G. chosen: as F with R13 and R14 halved to 0.93 MΩ | 12.60 tt_hot | 2.16 ff_hot | 186 (ss_cold) | 27.84 ff_hot | 24.2 ss_cold | 6.62 | 23.3 | with a phase of 40 µs, 12160 (ss_cold 14062, ff_cold 7553); 5 of 7 corners within 20 µs | 12.5 ss_cold | α 0.13, fp 134 kHz: 0.46 % |
 
-G was run after F was chosen (Placement runs, 23 December 2026), on a scratch netlist with C13
-and C14 of one unit each. Its settling reads at five corners of seven within the 20 µs phase,
-but at ss_hot its error is still 0.34 mV at 10 µs against a band of 0.15 mV, about the slow term
-of F with a time constant of 2.2 µs in place of 2.8 µs, and its boost falls to 2.16. With
-linear resistors the white floor at ff_hot, less its 1/f part, rises from 19.67 nV/√Hz to
-20.83 nV/√Hz, noise that the sign-off leaves out. G gains too little to be worth its noise and
-boost, so F was kept.
+F was chosen in the fifth step and G in the sixth (Placement runs, 23 December 2026), because
+F's settling could not be read at ss_cold and ss_hot even with the phase held for 40 µs: there
+its slow term decays with about 4.6 µs and still leaves 0.21 mV against a band of 0.14 mV at
+20 µs, the bias resistors' 1.85 MΩ with the coupling capacitor. Halving R13 and R14 halves that
+time constant, G settles within a 40 µs phase at every corner, and its boost falls from 2.19
+to 2.16. With linear resistors of the ff_hot values the noise testbench at ff_hot reads
+25.78 nV/√Hz against 25.46 nV/√Hz for F, and the white floor less its 1/f part 20.83 nV/√Hz
+against 19.67 nV/√Hz, noise that the sign-off leaves out.
 
 A is missed on slew, boost and vocm. B's push-pull share is too small for the boost. C and D
 meet slew and boost, but every bottom device is coupled, so α is large: D's slow term of 0.6 %
@@ -376,22 +377,27 @@ design prints 17.9 nV/√Hz to 23.3 nV/√Hz over the corners.
 ### Margins
 
 The aim is 10 % of margin on every row. The chosen design's worst figure of each row on the
-schematic, and its margin (Booster runs, 23 December 2026):
+schematic, and its margin (Placement runs, 23 December 2026):
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
 | iq | ≤ 30 µA | 27.84 µA | ff_hot | 7.2 % |
 | iq_mc_ff_hot | ≤ 30 µA | 28.30 µA | ff_hot, sample 24 | 5.7 % |
-| vocm | ≤ 50 mV | 23.77 mV | ss_cold | 52 % |
-| vocm_mc | ≤ 50 mV | 7.58 mV | tt, sample 9 | 85 % |
+| vocm | ≤ 50 mV | 24.20 mV | ss_cold | 52 % |
+| vocm_mc | ≤ 50 mV | 7.57 mV | tt, sample 9 | 85 % |
 | gain | ≥ 50 dB | 59.87 dB | ff_hot | 20 % |
-| gbw | ≥ 6 MHz | 6.612 MHz | ss_hot | 10.2 % |
-| gbw_mc_ss_hot | ≥ 6 MHz | 6.492 MHz | ss_hot, sample 29 | 8.2 % |
-| pm | ≥ 60° | 82.47° | ss_cold, 1 pF | 37 % |
-| noise | ≤ 40 nV/√Hz | 23.32 (26.28 with linear resistors) | ss_hot (ff_hot) | 42 % (34 %) |
-| slew | ≥ 10 V/µs | 12.62 V/µs | ss_hot | 26 % |
-| slew_mc_ss_hot | ≥ 10 V/µs | 12.00 V/µs | ss_hot, sample 25 | 20 % |
-| boost | ≥ 2 | 2.188 | ff_hot | 9.4 % |
+| gbw | ≥ 6 MHz | 6.616 MHz | ss_hot | 10.3 % |
+| gbw_mc_ss_hot | ≥ 6 MHz | 6.496 MHz | ss_hot, sample 29 | 8.3 % |
+| pm | ≥ 60° | 82.55° | ss_cold, 1 pF | 38 % |
+| noise | ≤ 40 nV/√Hz | 23.30 | ss_hot | 42 % |
+| slew | ≥ 10 V/µs | 12.60 V/µs | tt_hot | 26 % |
+| slew_mc_ss_hot | ≥ 10 V/µs | 12.01 V/µs | ss_hot, sample 25 | 20 % |
+| boost | ≥ 2 | 2.159 | ff_hot | 8.0 % |
+| offset | ≤ 3 mV | 2.477 mV, sigma of 30 samples | tt | 17 % |
+
+The noise figure is that of the kit's resistors, which ngspice leaves noiseless (design review,
+W15); with linear resistors the noise testbench reads 25.78 nV/√Hz at ff_hot, 36 % under the
+limit.
 
 The aim is not reached on iq, iq_mc_ff_hot, gbw_mc_ss_hot and boost. One percent of tail current
 moves about one point of margin between iq and gbw (architecture, OTA), and the tail of 21 units
@@ -399,13 +405,12 @@ a side balances them; 22 units read 6.77 MHz at ss_hot and 28.36 µA at ff_hot (
 The boost would rise with the push-pull devices deeper in weak inversion or with larger
 coupling capacitors, at the cost of area and wake-up.
 
-The settle testbench reads a settling time only at tt_cold (7811 ns); at the other corners the
-output still moves by more than the band of 1/8192 in the second half of the 20 µs phase. At tt
-the error against the last period is 7.0 mV at 0.7 µs, decaying with about 2.8 µs to 0.19 mV at
-10.2 µs against a band of 0.145 mV, a slow term of 0.6 % of the step, more than the 0.23 % of
-the hand formula. Halving R13 and R14 to 0.93 MΩ, tried on one corner only, settled at tt in
-9667 ns with a boost of 2.16 at ff_hot; it was not adopted, because the rest of the design's
-runs could not be repeated in the time.
+The settle testbench of the sign-off holds the phase for 20 µs. With a phase of 40 µs
+(`signoff sim signoff/ota.toml settle --schematic --at tamp=40u`, Placement runs, 23 December
+2026) the chosen design settles at every corner, in 7553 ns at ff_cold to 14062 ns at ss_cold
+and 9810 ns at tt, and the slow term of the coupled paths sets that time: at ss_hot the error
+decays with about 2.2 µs from 10 mV at 1 µs. Within 20 µs it settles at five corners and not at
+ss_cold and ss_hot. The settle stretch row of 250 ns is missed by far at every corner.
 
 ### Tail current over mismatch
 
