@@ -488,17 +488,18 @@ schematic misses the row).
      - serious
      - Each bottom current source has a push-pull device beside it (M13,
        M14, 20/1 µm) whose gate is coupled to its own side's input through
-       1.25 pF and biased through 1.85 MΩ from ``vpp``, the gate of a diode
+       1.25 pF and biased through 0.93 MΩ from ``vpp`` (1.85 MΩ until the
+       sixth step, W17), the gate of a diode
        that holds it at 1.22 µA in weak inversion, so a rising input takes
        its side's top current down and its bottom current up by up to a
        few tens of microamperes, and a rising input common mode lowers the
        tail and raises both bottoms, which pulls the output common mode
        back. The tail units are 2 µm by 2 µm. Five candidates were sized
        and simulated (OTA sizing page, Booster and tail reference).
-     - ``benches/ota_slew.spice``: 12.62 V/µs at ss_hot, a boost of 2.19
-       at ff_hot (9.4 % of margin), 12.00 V/µs in the worst of 30 samples
+     - ``benches/ota_slew.spice``: 12.60 V/µs at tt_hot, a boost of 2.16
+       at ff_hot (8.0 % of margin), 12.01 V/µs in the worst of 30 samples
        at ss_hot, an excursion of the output common mode of 68 mV to
-       93 mV and 185 mV at ss_cold; the rows are met on the schematic and stand in
+       93 mV and 186 mV at ss_cold (Placement runs, 23 December 2026); the rows are met on the schematic and stand in
        ``signoff/pending`` only for the layout. The tests
        ``bench_clocked-slew-*`` and ``size_ota-8.*``, the booster model of
        the sizing, whose slew at ss_hot is within 5 % of the testbench's.
@@ -780,12 +781,12 @@ schematic misses the row).
      - serious
      - The push-pull devices carry 1.22 µA in weak inversion (α about
        0.13, against about 0.4 with every bottom device coupled), biased
-       through 1.85 MΩ with 1.25 pF. The noise formula check counts each
+       through 0.93 MΩ with 1.25 pF. The noise formula check counts each
        bias resistor through its RC divider and compares with ``.noise``
        on a copy of the netlist whose xhigh_po resistors are linear
        resistors of the kit's values. The chosen schematic reads
-       23.3 nV/√Hz at ss_hot in the sign-off's testbench and 26.3 nV/√Hz
-       at ff_hot with linear resistors. The sign-off's noise row itself
+       23.3 nV/√Hz at ss_hot in the sign-off's testbench and 25.8 nV/√Hz
+       at ff_hot with linear resistors (Placement runs, 23 December 2026). The sign-off's noise row itself
        still leaves the resistors' noise out.
      - ``noise_formula-1.*`` and ``-5.1`` to ``-5.4`` in
        ``tests/noise_formula.test``, ``make check-noise`` (+2.1 % at tt,

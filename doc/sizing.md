@@ -627,7 +627,7 @@ is the kit's body value of the drawn length with a sheet of 2 kΩ, C the drawn M
 the core and tail devices, and the two must agree within 20 %. The cascodes are left out,
 because the pair's and current sources' output resistances degenerate them, the tail and its
 coupling resistors because their noise is common mode, and the switches in series with the
-push-pull gates (8 µm wide, a few kΩ against 1.85 MΩ) because their share is under 1 %.
+push-pull gates (8 µm wide, a few kΩ against 0.93 MΩ) because their share is under 1 %.
 
 The body of the kit's res_xhigh_po is a resistor whose value depends on its own voltage, which
 ngspice turns into a behavioural source without thermal noise (design review, W15). `.noise`
@@ -638,13 +638,14 @@ noise ngspice gives (`--resistors kit` keeps the kit's resistors).
 
 | corner | formula (nV/√Hz) | `.noise` with linear resistors, less 1/f (nV/√Hz) | difference |
 |---|---|---|---|
-| tt | 16.06 | 15.72 | +2.1 % |
-| ss_hot | 18.47 | 18.30 | +0.9 % |
+| tt | 16.70 | 17.12 | −2.4 % |
+| ss_hot | 19.13 | 19.04 | +0.5 % |
 
 With the kit's resistors `.noise` reads 10.82 nV/√Hz at tt and the formula is 48.5 % above it
 (`noise_formula-5.1`). The bias resistors of the push-pull gates carry about half of the white
 noise power at tt, so a formula that leaves the coupled path out reads 28 % low and fails,
 while one that leaves out the input pair, now about 30 % of the power, reads 15 % low and
-passes (`noise_formula-3.2`, a listed miss). These figures are from `make check-noise` on the
-schematic of Booster runs, 23 December 2026.
+passes (`noise_formula-3.2`, a listed miss). The table is from `make check-noise` on the
+chosen schematic with R13 and R14 of 0.93 MΩ (Placement runs, 23 December 2026), the rest of
+this paragraph from the schematic of Booster runs, 23 December 2026, with 1.85 MΩ.
 

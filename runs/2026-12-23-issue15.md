@@ -93,3 +93,12 @@ each of three loops):
 | ff_cold | 68.45 | 9.761 | 82.91 | 17.92 | 26.85 | 13.37 | 20.02 | 3.499 | 7553 |
 | ff_hot | 59.87 | 6.986 | 83.19 | 21.80 | 27.84 | 11.74 | 12.74 | 2.159 | 7857 |
 
+Mismatch rows over 30 samples: gbw_mc_ss_hot 6.496 MHz (sample 29), slew_mc_ss_hot 12.01 V/µs
+(sample 25), iq_mc_ff_hot 28.30 µA (sample 24), vocm_mc 7.57 mV (sample 9), gain_mc 66.11 dB,
+gbw_mc 8.115 MHz, pm_mc 82.72°; offset sigma 2.477 mV at tt. Power-down: leakage 3.83 nA at
+ff_hot, wake 8.0 µs to 12.5 µs (ss_cold). The settle testbench of the sign-off, 20 µs: 9800 ns
+at tt, 9674 ns at tt_cold, 9820 ns at tt_hot, 7553 ns at ff_cold, 7858 ns at ff_hot, no figure
+at ss_cold and ss_hot. Times: slew 134 s, ac 148 s, noise 16 s, pd 296 s, offset 753 s,
+quiescent 1749 s, settle with 40 µs 1218 s, settle with 20 µs 909 s.
+
+`make check-noise`: −2.4 % at tt and +0.5 % at ss_hot. `make check-pd`: passes at every corner.
