@@ -828,7 +828,7 @@ proc sizing::telescopic_devices {tables corners design} {
     lappend rows [list RN res_xhigh_po 0.35 [dict get $estimate level_n] 1 1.000 - "n cascode gate, IBIAS through it into MN0"]
     set squares [expr {$rb / [dict get $estimate xhigh_sheet]}]
     foreach name {RB1 RB2} {
-        lappend rows [list $name res_xhigh_po 0.35 [format %.1f [expr {0.35 * $squares}]] 1 0 - "booster gate bias, [format %.2f [expr {$rb / 1e6}]] MOhm"]
+        lappend rows [list $name res_xhigh_po 0.35 [format %.2f [expr {0.35 * $squares}]] 1 0 - "booster gate bias, [format %.2f [expr {$rb / 1e6}]] MOhm"]
     }
     set cp_pf [expr {$cp * 1e12}]
     lassign $cp_units units side
@@ -838,7 +838,7 @@ proc sizing::telescopic_devices {tables corners design} {
     }
     set squares [expr {$rp / [dict get $estimate xhigh_sheet]}]
     foreach name {R13 R14} {
-        lappend rows [list $name res_xhigh_po 0.35 [format %.1f [expr {0.35 * $squares}]] 1 0 - "push-pull gate bias from vpp, [format %.2f [expr {$rp / 1e6}]] MOhm"]
+        lappend rows [list $name res_xhigh_po 0.35 [format %.2f [expr {0.35 * $squares}]] 1 0 - "push-pull gate bias from vpp, [format %.2f [expr {$rp / 1e6}]] MOhm"]
     }
     set sense [format %.2f [expr {sqrt($c_sense / 2.0e-15)}]]
     foreach name {CA1 CA2 CB1 CB2} {
