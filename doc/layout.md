@@ -25,6 +25,11 @@ other about the axis, or in one cell centred on it.
 | bias references MN0, MN1, MP0, MPP, MP1 | series stacks, NMOS left and PMOS right | outer columns under the capacitors | their currents are not differential, and large stacks fill the columns |
 | small bias devices, logic and CMFB switches | unit rows | bottom band | digital edges kept farthest from the pair |
 
+The tail is drawn as two stacks of one level, not as a pair: its 21 units a side are an odd
+count, which the pair cannot take, units of another size no longer match their reference
+(design review, W20), and M9 and M10 need not match each other, because only their sum reaches
+the pair. The cascodes M3 to M6 are unit rows, since each has a source of its own.
+
 Every group of NMOS devices sits in a p-tap ring and every group of PMOS devices in an n-well
 ring with its n-tap, drawn by its primitive. The VDD ring lies inside the VSS ring on metal4,
 and the ports INP, INN, OUTP, OUTN, VCM, IBIAS, PHI1, PHI2, BOOST and PD are metal3 pins at the

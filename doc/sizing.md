@@ -419,7 +419,10 @@ The supply current over 30 samples at ff_hot, which follows the tail, spread wit
 series (candidate D) and 0.29 µA with stacks of 8 (F, over the first 41 samples of the run of
 300). GBW at ss_hot over 30 samples spread
 with a sigma of 0.343 MHz (5.4 %) before and 0.0665 MHz (1.0 %) after, 0.0677 MHz over 300
-samples.
+samples. The chosen design G reads the same over 300 samples at ss_hot (Placement runs,
+23 December 2026): every sample meets gbw_mc_ss_hot, the worst at 6.401 MHz with a sigma of
+0.0677 MHz, and slew_mc_ss_hot, the worst at 12.01 V/µs, and over 300 samples at ff_hot every
+sample meets iq_mc_ff_hot, the worst at 28.51 µA with a sigma of 0.289 µA.
 
 ## Predicted and simulated figures
 

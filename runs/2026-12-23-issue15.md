@@ -102,3 +102,9 @@ at ss_cold and ss_hot. Times: slew 134 s, ac 148 s, noise 16 s, pd 296 s, offset
 quiescent 1749 s, settle with 40 µs 1218 s, settle with 20 µs 909 s.
 
 `make check-noise`: −2.4 % at tt and +0.5 % at ss_hot. `make check-pd`: passes at every corner.
+
+Mismatch over 300 samples (`signoff sim signoff/ota.toml BENCH --corner C --schematic
+--samples 300`, five runs side by side on six cores): ac at ss_hot, 387 s, every sample meets
+gbw_mc_ss_hot, worst 6.401 MHz in sample 215, sigma 0.0677 MHz, pm_mc worst 82.95°; slew at
+ss_hot, 428 s, every sample meets slew_mc_ss_hot, worst 12.01 V/µs in sample 25; quiescent at ff_hot, 2261 s on six cores, every sample meets
+iq_mc_ff_hot, worst 28.51 µA in sample 208, sigma 0.289 µA.
