@@ -108,3 +108,15 @@ Mismatch over 300 samples (`signoff sim signoff/ota.toml BENCH --corner C --sche
 gbw_mc_ss_hot, worst 6.401 MHz in sample 215, sigma 0.0677 MHz, pm_mc worst 82.95°; slew at
 ss_hot, 428 s, every sample meets slew_mc_ss_hot, worst 12.01 V/µs in sample 25; quiescent at ff_hot, 2261 s on six cores, every sample meets
 iq_mc_ff_hot, worst 28.51 µA in sample 208, sigma 0.289 µA.
+
+## CI
+
+`.ci/run` on a clean clone of commit 148f6d3 with HOME unset, `CI=true`, on two cores
+(`taskset -c 0,1`), while other runs used the other six cores: exit 0, `make test` 391 s with
+940 passed, 0 failed and 3 listed misses, `make signoff` 4039 s, of which the placed cell's DRC
+7 s, primitives 128 s, ota 3904 s and por 0 s, 74 minutes in all, over the 60 minutes of the
+client's limit. The ota run's testbenches took 7594 s of one core: quiescent 67 runs 3468 s,
+offset 30 runs 1616 s, settle 7 runs 1461 s, pd 7 runs 507 s, slew 273 s, ac 258 s, noise 11 s.
+The quiescent and offset testbenches start every sample from power-down and wake the block
+before they read it, at reltol 1e-5, and the 30 samples at ff_hot that iq_mc_ff_hot added in the
+fifth step doubled the quiescent testbench's runs.
