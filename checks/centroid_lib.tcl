@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] ext_lib.tcl]
+
 namespace eval centroid {
     # one grid step of 5 nm in Magic's internal units
     variable limit 1
@@ -10,19 +12,10 @@ proc centroid::devices {text} {
         if {![string match "device *" $line]} {
             continue
         }
-        if {![regexp {^device\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+\s+(.*)$} $line -> x y rest]} {
-            error "centroid: unparsed device line: $line"
-        }
-        if {![regexp {\ml=(\d+)} $rest -> l] || ![regexp {\mw=(\d+)} $rest -> w]} {
-            error "centroid: device line without l and w: $line"
-        }
-        set nets [regexp -all -inline {"[^"]*"} $rest]
-        if {[llength $nets] < 4} {
-            error "centroid: device line without its terminals: $line"
-        }
+        lassign [ext::device centroid $line] model x y rest
+        lassign [ext::sizes centroid $line $rest] l w nets
         # Magic gives the lower-left corner of the gate, and lathecells draws gates upright
-        lappend devices [list [string trim [lindex $nets 1] \"] [expr {$x + $l / 2.0}] [expr {$y + $w / 2.0}] \
-                             [expr {$w * $l}]]
+        lappend devices [list [lindex $nets 1] [expr {$x + $l / 2.0}] [expr {$y + $w / 2.0}] [expr {$w * $l}]]
     }
     return $devices
 }

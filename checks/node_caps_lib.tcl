@@ -428,9 +428,12 @@ proc node_caps::kit {corner} {
     return $kit
 }
 
-# value added to one of the sums
+# value added to one of the sums, which starts at zero
 proc node_caps::add {sumsName key value} {
     upvar 1 $sumsName sums
+    if {![dict exists $sums $key]} {
+        dict set sums $key 0.0
+    }
     dict set sums $key [expr {[dict get $sums $key] + $value}]
 }
 

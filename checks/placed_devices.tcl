@@ -27,7 +27,7 @@ proc placed_devices::totals {elements} {
                     incr dummies
                     continue
                 }
-                add totals [format "%s l=%.3f" [dict get $element type] [dict get $element l]] \
+                node_caps::add totals [format "%s l=%.3f" [dict get $element type] [dict get $element l]] \
                     [expr {$count * [dict get $element w]}]
             }
             mim {
@@ -36,7 +36,7 @@ proc placed_devices::totals {elements} {
                     incr dummies
                     continue
                 }
-                add totals mim [expr {$count * [dict get $element w] * [dict get $element l]}]
+                node_caps::add totals mim [expr {$count * [dict get $element w] * [dict get $element l]}]
             }
             resistor {
                 lassign [dict get $element nodes] one two
@@ -44,19 +44,11 @@ proc placed_devices::totals {elements} {
                     incr dummies
                     continue
                 }
-                add totals [dict get $element model] [expr {$count * [dict get $element l]}]
+                node_caps::add totals [dict get $element model] [expr {$count * [dict get $element l]}]
             }
         }
     }
     return [list $totals $dummies]
-}
-
-proc placed_devices::add {totalsName key value} {
-    upvar 1 $totalsName totals
-    if {![dict exists $totals $key]} {
-        dict set totals $key 0.0
-    }
-    dict set totals $key [expr {[dict get $totals $key] + $value}]
 }
 
 # one line for each kind of device and whether the two netlists agree

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] ext_lib.tcl]
+
 namespace eval rings {
     variable inputs {INP INN}
     # tap layers of the ring around each kind of transistor, by the tap's type
@@ -203,20 +205,12 @@ proc rings::devices {text} {
         if {![string match "device *" $line]} {
             continue
         }
-        if {![regexp {^device\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+\s+(.*)$} $line -> model x y rest]} {
-            error "rings: unparsed device line: $line"
-        }
+        lassign [ext::device rings $line] model x y rest
         if {![regexp {[np]fet} $model]} {
             continue
         }
-        if {![regexp {\ml=(\d+)} $rest -> l] || ![regexp {\mw=(\d+)} $rest -> w]} {
-            error "rings: device line without l and w: $line"
-        }
-        set nets [regexp -all -inline {"[^"]*"} $rest]
-        if {[llength $nets] < 4} {
-            error "rings: device line without its terminals: $line"
-        }
-        lappend devices [list $model [string trim [lindex $nets 1] \"] $x $y $l $w]
+        lassign [ext::sizes rings $line $rest] l w nets
+        lappend devices [list $model [lindex $nets 1] $x $y $l $w]
     }
     return $devices
 }

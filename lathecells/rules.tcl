@@ -34,8 +34,6 @@ namespace eval lathecells::rules {
     variable poly_over_polyc_dir 0.08
     variable polyc_to_diff [dict create n 0.19 p 0.235]
     variable li_over_contact_dir 0.08
-    # diff/tap.15a
-    variable mvdiff_space 0.30
 
     # metals and vias as Magic draws them
     variable mcon_w 0.17

@@ -65,7 +65,7 @@ proc lathecells::units_draw {parameters} {
     set total [expr {$count + 2 * $dummies}]
     set reach [expr {$rules::diffc_to_gate + $rules::diffc_w + $rules::diff_over_diffc}]
     set half [expr {$l / 2.0 + $reach}]
-    set pitch [expr {2 * $half + $rules::mvdiff_space}]
+    set pitch [expr {2 * $half + $rules::diff_space}]
     set gate [expr {$w / 2.0 + [dict get $rules::polyc_to_diff $device] + $rules::polyc_w / 2.0}]
     set top [expr {$gate + $rules::polyc_w / 2.0 + $rules::poly_over_polyc_dir}]
 
