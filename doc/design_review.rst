@@ -21,7 +21,8 @@ the plan, Review of the third revision (T3) and Review of the fourth
 revision. W15 to W18 are findings of the redesign of the booster and the
 tail reference, the fourth part of the fifth step. T5 is described in Design
 review of the plan, Review of the third revision, and W19 to W22 are
-findings of the placement of the OTA, the sixth step.
+findings of the placement of the OTA, the sixth step. W23 is a finding of a
+reading of the OTA's documents against its testbenches.
 
 The steps are those of the architecture, Order of work. The project is in
 step 6, the OTA is placed but not routed, and the covering tests of the
@@ -761,9 +762,10 @@ schematic misses the row).
      - serious
      - ``benches/ota_pd.spice`` reads the supply current and the output
        common mode as means over whole clock periods in both BOOST modes,
-       from the power-down operating point. The schematic wakes in 9.5 µs
-       at ss_cold with BOOST high, against 5.5 µs with BOOST low, and the
-       wake row stays missed until the booster issue adds a wake assist.
+       from the power-down operating point. The chosen schematic wakes in
+       8.0 µs to 12.5 µs (ss_cold) (Placement runs, 23 December 2026); the
+       booster redesign added no wake assist, and the wake row stays
+       missed.
      - ``bench_clocked-pd-*`` in ``tests/bench_clocked.test``: a model
        whose current rises with a set time constant and carries pulses of
        ±200 µA at every clock edge reads the hand wakes of 4.5 µs and
@@ -885,3 +887,9 @@ schematic misses the row).
      - Printed by ``make signoff`` against the row, and kept as a miss of
        a stretch row. The OTA layout page says what would shrink it.
      - The line ``ota placed`` of ``make signoff``.
+   * - W23. The datasheet left out two conditions of use
+     - At ss_hot a boosted step 13 µs after PD fell slewed below the
+       slew row; inputs 0.4 V below VCM gave no gain.
+     - moderate
+     - Stated in its conditions.
+     - Not covered.

@@ -9,7 +9,7 @@ sizing page and in the run records under `runs/`.
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 3.3 V nominal, 3.0 V to 3.6 V |
-| INP, INN | input | differential input |
+| INP, INN | input | differential input, common mode at VCM |
 | OUTP, OUTN | output | differential output |
 | VCM | input | output common-mode reference, 1.2 V |
 | IBIAS | input | 1 µA into the pin, from which every bias is derived |
@@ -30,7 +30,11 @@ The CMFB control net `vctrl` is labelled in the top cell for testbenches.
 - With PD high no current source conducts and every node is driven: the outputs and both
   plates of every CMFB capacitor are held at VCM, `vctrl` at VSS and the tail node at VDD. The
   block holds the IBIAS pin at VSS, so the bias source may stay connected.
-- After PD falls the block needs the wake time of the wake row before its figures hold.
+- After PD falls the block needs its wake time before its figures hold. The boosted slew rate
+  needs longer than the wake of the wake row: at ss_hot with BOOST high, a step 13 µs after PD
+  falls slews below the slew row.
+- The inputs' common mode must equal VCM, as in every testbench. With the inputs 0.4 V below
+  VCM the OTA has no gain at 125 °C. Other input common modes have not been characterised.
 - The lowest supply at which the gain row and the output common mode hold with VCM at 1.2 V is
   2.00 V (ff_hot) to 2.50 V (ss_cold) on the schematic; a supervisor's falling threshold must
   lie above it (OTA sizing page, Lowest working supply).

@@ -605,16 +605,15 @@ the outputs.
 ## Power-down
 
 With PD high every current source is off and every node is driven (`make check-pd` passes at
-every corner, Power-down runs, 22 December 2026): PD pulls each cascode source (M11, M12) and the
+every corner, Placement runs, 23 December 2026): PD pulls each cascode source (M11, M12) and the
 middle node of each CMFB clock gate (MNA3, MNB3) to VSS and the tail node to VDD (MS7), through
 which the input pair, then on, holds its drains. With PD high and the clocks running the supply
-current of the schematic is 0.12 nA to 3.76 nA (ff_hot) against the stretch limit of 100 nA, and
+current of the schematic is at most 3.83 nA (ff_hot) against the stretch limit of 100 nA, and
 after PD falls the supply current and the output common mode, as means over whole clock
-periods, settle in 7.5 µs to 9.5 µs with BOOST high (ss_cold) and 3.5 µs to 5.5 µs with BOOST
-low, against the stretch limit of 5 µs; 30 mismatch samples at ss_cold woke in 9.5 µs to
-10.0 µs. At ff_cold and ff_hot with BOOST high the common mode stays more than 50 mV from VCM, as
-in the vocm row, and no wake is read. With the clocks stopped the common-mode loop is open and
-the outputs run towards VDD, 1.4 V to 2.1 V in 20 µs, so the clocks must run whenever PD is low.
+periods, settle in 8.0 µs to 12.5 µs (ss_cold) in the slower BOOST mode (Placement runs,
+23 December 2026), against the stretch limit of 5 µs. With the clocks stopped the common-mode
+loop is open and the outputs run towards VDD, 1.4 V to 2.1 V in 20 µs on the schematic of
+Power-down runs, 22 December 2026, so the clocks must run whenever PD is low.
 
 ## Noise formula check
 
