@@ -762,10 +762,9 @@ schematic misses the row).
      - serious
      - ``benches/ota_pd.spice`` reads the supply current and the output
        common mode as means over whole clock periods in both BOOST modes,
-       from the power-down operating point. The chosen schematic wakes in
-       8.0 µs to 12.5 µs (ss_cold) (Placement runs, 23 December 2026); the
-       booster redesign added no wake assist, and the wake row stays
-       missed.
+       from the power-down operating point. The booster redesign added no
+       wake assist, and the wake row stays missed; the chosen schematic's
+       wake is on the OTA sizing page, Power-down.
      - ``bench_clocked-pd-*`` in ``tests/bench_clocked.test``: a model
        whose current rises with a set time constant and carries pulses of
        ±200 µA at every clock edge reads the hand wakes of 4.5 µs and
